@@ -1,0 +1,82 @@
+# Malrit build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_RTL := rtl/malrit_clock_gate.sv rtl/malrit_count.sv rtl/malrit_ctrl.sv rtl/malrit_logic.sv
+LOGIC_MODELS := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+PYTHON ?= python3
+
+# ngspice lowercases the d_cosim path, so the object is reached through a lower-case folder
+COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
+	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
+
+.PHONY: all logic tables test signoff convert-demo blocks clean
+
+all: logic tables
+
+# Control and counter on the kit's standard cells
+logic: build/logic/malrit_logic.spice build/logic/malrit_logic_cosim.vvp \
+       build/logic/malrit_logic_cosim_rtl.vvp build/logic/logic_cosim.inc
+
+build/logic/malrit_logic.v build/logic/malrit_logic.json &: $(LOGIC_RTL) scripts/synth_logic.ys
+	mkdir -p build/logic
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/stdcell.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_logic.ys
+
+build/logic/malrit_logic.spice: build/logic/malrit_logic.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+build/logic/malrit_logic_cosim.vvp: build/logic/malrit_logic.v benches/logic_cosim.sv
+	iverilog -g2012 -s malrit_logic_cosim -o $@ $(LOGIC_MODELS) $^ 2> build/logic/cosim_build.log \
+	    || { cat build/logic/cosim_build.log; exit 1; }
+
+build/logic/malrit_logic_cosim_rtl.vvp: $(LOGIC_RTL) benches/logic_cosim.sv
+	iverilog -g2012 -s malrit_logic_cosim -o $@ $^
+
+build/logic/logic_cosim.inc: benches/logic_cosim.inc build/logic/malrit_logic_cosim.vvp
+	mkdir -p $(COSIM_DIR)
+	[ '$(COSIM_DIR)' = '$(CURDIR)/build/logic' ] || cp build/logic/malrit_logic_cosim.vvp $(COSIM_DIR)/
+	sed 's#$$ROOT/build/logic#$(COSIM_DIR)#g' $< > $@
+
+# Sizing tables swept in ngspice
+tables: build/tables/delay_tt_27.csv
+
+build/tables/delay_tt_27.csv: scripts/tables.py
+	$(PYTHON) scripts/tables.py build/tables
+
+# Block decks of the header and output latch at three corners
+BLOCK_BENCHES := header_tb output_latch_tb
+BLOCK_CORNERS := tt:tt:1.2:27 ss_cold:ss:1.08:-40 ff_hot:ff:1.32:85
+
+blocks:
+	@set -e; for bench in $(BLOCK_BENCHES); do for spec in $(BLOCK_CORNERS); do \
+	  corner=$${spec%%:*}; rest=$${spec#*:}; process=$${rest%%:*}; rest=$${rest#*:}; \
+	  supply=$${rest%%:*}; temp=$${rest#*:}; run=build/blocks/$${bench}_$$corner; \
+	  mkdir -p $$run; cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	  sed -e "s/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$$process/" \
+	      -e "s/^\.param vsup=1\.2$$/.param vsup=$$supply/" -e "s/^\.temp 27$$/.temp $$temp/" \
+	      benches/blocks/$$bench.sp > $$run.sp; \
+	  grep -qx ".lib cornerMOSlv.lib mos_$$process" $$run.sp && grep -qx ".param vsup=$$supply" $$run.sp \
+	    && grep -qx ".temp $$temp" $$run.sp || { echo "$$bench: corner lines not found"; exit 1; }; \
+	  echo "$$bench at $$corner"; \
+	  (cd $$run && PDK=ihp-sg13g2 ngspice -b ../$${bench}_$$corner.sp > $$bench.log 2>&1) \
+	    && grep -q '^Total analysis time' $$run/$$bench.log \
+	    || { echo "$$bench at $$corner failed, see $$run/$$bench.log"; exit 1; }; \
+	  grep -E '^[a-z_]+ = |^Total analysis time' $$run/$$bench.log; \
+	done; done
+
+# Project tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off run
+signoff: logic
+	signoff run signoff/malrit.toml
+
+# Three conversions at typical, codes printed
+convert-demo: logic
+	signoff sim signoff/malrit.toml demo --corner tt --samples 0
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,177 @@
+"""Whole-macro bench decks"""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from malrit.measure import code_from_levels, logic_level, parse_figures  # noqa: E402
+
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOGIC = {
+    "cosim": ROOT / "build/logic/logic_cosim.inc",
+    "transistors": ROOT / "build/logic/malrit_logic.spice",
+}
+OUTPUTS = [f"code_{bit}" for bit in range(10)] + ["over", "ready", "valid"]
+EDGE = 50e-12
+SOURCE_OHMS = 50
+CLOCK_PERIOD = 5e-9
+EN_RISE = 2e-9
+OUTPUT_LOAD = "5f"
+READ_DELAY = 0.0
+
+# slowest loop and smallest shrink expected at each process, for run lengths only
+LOOP_MAX = {"tt": 4.6e-9, "ss": 6.6e-9, "ff": 4.0e-9}
+SHRINK_MIN = {"tt": 8e-12, "ss": 11e-12, "ff": 8e-12}
+
+
+@dataclass
+class Case:
+    """One deck: start and stop pulses as (rise time, high time) pairs."""
+    name: str
+    starts: list
+    stops: list
+    reads: int = 1
+    stop_at: float = 0.0
+    logic: str = "cosim"
+    extra_measures: list = field(default_factory=list)
+    extra_saves: list = field(default_factory=list)
+    enable: bool = True
+    clock: bool = True
+    stop_when: str = "valid"
+
+
+def corner():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not all((process, vdd, header, netlist)):
+        raise SystemExit("error: run under signoff, which sets SIGNOFF_PROCESS, _VDD, _HEADER and _NETLIST")
+    return process, float(vdd), header, netlist
+
+
+def conversion_time(interval, process):
+    """Generous time for one conversion of the given interval, with its states."""
+    passes = interval / SHRINK_MIN[process] + 4
+    return passes * LOOP_MAX[process] + 120e-9
+
+
+def pwl(pulses, vdd, tstop):
+    """PWL text for high pulses with 50 ps edges."""
+    points = [(0.0, 0.0)]
+    for rise, width in pulses:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + width, vdd),
+                   (rise + 2 * EDGE + width, 0.0)]
+    if points[-1][0] < tstop:
+        points.append((tstop, points[-1][1]))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def deck(case, process, vdd, header, netlist):
+    tstop = case.stop_at
+    logic = LOGIC[case.logic]
+    if not logic.exists():
+        raise SystemExit(f"error: {logic} is missing; run make logic first")
+    threshold = vdd / 2
+    lines = [
+        f"* Malrit {case.name} at {process}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELL.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
+        f".include {ROOT}/cells/ring.spice",
+        f".include {ROOT}/cells/core.spice",
+        f".include {ROOT}/cells/malrit.spice",
+        f".include {logic}",
+        "",
+        "* supply and inputs through 50 ohm",
+        f"vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        f"ven en_src 0 pwl(0 0 {EN_RISE:.6g} 0 {EN_RISE + EDGE:.6g} {vdd if case.enable else 0} {tstop:.6g} {vdd if case.enable else 0})",
+        f"ren en_src en {SOURCE_OHMS}",
+        (f"vclk clk_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.6g})"
+         if case.clock else "vclk clk_src 0 0"),
+        f"rclk clk_src clk {SOURCE_OHMS}",
+        f"vstart start_src 0 pwl({pwl(case.starts, vdd, tstop)})",
+        f"rstart start_src start {SOURCE_OHMS}",
+        f"vstop stop_src 0 pwl({pwl(case.stops, vdd, tstop)})",
+        f"rstop stop_src stop {SOURCE_OHMS}",
+        "",
+        "xdut vdd vss en clk start stop ready valid " + " ".join(OUTPUTS[:10]) + " over malrit",
+        "",
+        "* receiver pin loads",
+    ]
+    lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
+    saves = ["v(" + name + ")" for name in OUTPUTS] + case.extra_saves
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+    ]
+    if case.stop_when:
+        # end the run once the output is fully high, since the rest is idle clocking
+        lines.append(f"stop when v({case.stop_when}) > {0.95 * vdd:.4g}")
+    lines.append(f"tran 20p {tstop:.6g} 0 20p")
+
+    # read every bit 2 ns after each rise of valid
+    for read in range(1, case.reads + 1):
+        lines += [f"meas tran valid_{read} when v(valid)={threshold} rise={read}",
+                  f"let at_{read} = valid_{read} + {READ_DELAY}"]
+        for name in OUTPUTS[:11]:
+            lines.append(f"meas tran read{read}_{name} find v({name}) at=$&at_{read}")
+    lines += case.extra_measures
+    lines += ["rusage totcputime", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(case, folder):
+    """Write and run one deck; return its log text and CPU seconds."""
+    process, vdd, header, netlist = corner()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{case.name}.sp"
+    path.write_text(deck(case, process, vdd, header, netlist))
+    log = folder / f"{case.name}.log"
+    with open(log, "w") as out:
+        child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
+                                 cwd=folder)
+        _, status, usage = os.wait4(child.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if status != 0 or "Error" in text and "simulation(s) aborted" in text:
+        raise RuntimeError(f"{case.name}: ngspice failed, see {log}")
+    return text, cpu
+
+
+def reads(case, text, vdd):
+    """Codes and over flags of every conversion that a case reads."""
+    names = [f"read{read}_{name}" for read in range(1, case.reads + 1) for name in OUTPUTS[:11]]
+    values = parse_figures(text, names)
+    results = []
+    for read in range(1, case.reads + 1):
+        levels = [values[f"read{read}_code_{bit}"] for bit in range(10)]
+        results.append((code_from_levels(levels, vdd), logic_level(values[f"read{read}_over"], vdd)))
+    return results
+
+
+def run_all(cases, jobs):
+    """Run cases in parallel, one ngspice thread each, and report progress."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro"))
+    start = time.time()
+
+    def one(case):
+        text, cpu = run(case, folder / case.name)
+        print(f"{case.name}: done in {cpu:.0f} CPU s", flush=True)
+        return case, text, cpu
+
+    with ThreadPoolExecutor(jobs) as pool:
+        done = list(pool.map(one, cases))
+    print(f"{len(cases)} decks in {time.time() - start:.0f} s wall", flush=True)
+    print(f"cpu_minutes = {sum(cpu for _, _, cpu in done) / 60:.3g}", flush=True)
+    return done

@@ -1,0 +1,92 @@
+* Pulse latch
+
+.subckt pulse_latch start stop arm fired stopped pulse_n vddv vss
+* Each set input is enabled only once that input has been seen low while armed, and stop
+* only once fired is set. An input still high at re-arming, or a late stop while idle,
+* therefore sets nothing, and each arming takes exactly one pulse.
+
+* input inverters for the low-level enables, minimum size
+xpis start_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xnis start_n start vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpip stop_n stop vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xnip stop_n stop vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* start enable: set by arm with start low, cleared by disarm
+xp1a s1_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp1b s1_n start_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn1a s1_n arm m_1 vss sg13_lv_nmos w=0.6u l=0.13u
+xn1b m_1 start_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp2a start_en s1_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp2b start_en start_en_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn2a start_en s1_n m_2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn2b m_2 start_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp3a start_en_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp3b start_en_n start_en vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn3a start_en_n arm m_3 vss sg13_lv_nmos w=0.6u l=0.13u
+xn3b m_3 start_en vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* fired: set by the start edge, held until disarm
+xp4a s2_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xp4b s2_n start_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xn4a s2_n start m_4 vss sg13_lv_nmos w=0.8u l=0.13u
+xn4b m_4 start_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp5a fired s2_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xp5b fired fired_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xn5a fired s2_n m_5 vss sg13_lv_nmos w=0.8u l=0.13u
+xn5b m_5 fired_n vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp6a fired_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp6b fired_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn6a fired_n arm m_6 vss sg13_lv_nmos w=0.6u l=0.13u
+xn6b m_6 fired vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* stop enable: set once fired with stop low
+xp7a s3_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp7b s3_n stop_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn7a s3_n fired m_7 vss sg13_lv_nmos w=0.6u l=0.13u
+xn7b m_7 stop_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp8a stop_en s3_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp8b stop_en stop_en_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn8a stop_en s3_n m_8 vss sg13_lv_nmos w=0.6u l=0.13u
+xn8b m_8 stop_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp9a stop_en_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp9b stop_en_n stop_en vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn9a stop_en_n arm m_9 vss sg13_lv_nmos w=0.6u l=0.13u
+xn9b m_9 stop_en vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* stopped: set by the stop edge, held until disarm
+xp10a s4_n stop vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xp10b s4_n stop_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xn10a s4_n stop m_10 vss sg13_lv_nmos w=0.8u l=0.13u
+xn10b m_10 stop_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp11a stopped s4_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xp11b stopped stopped_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xn11a stopped s4_n m_11 vss sg13_lv_nmos w=0.8u l=0.13u
+xn11b m_11 stopped_n vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp12a stopped_n arm vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xp12b stopped_n stopped vddv vddv sg13_lv_pmos w=0.8u l=0.13u
+xn12a stopped_n arm m_12 vss sg13_lv_nmos w=0.8u l=0.13u
+xn12b m_12 stopped vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* pulse driver into NAND A, sized for its 1.4x gate load
+xp13a pulse_n fired vddv vddv sg13_lv_pmos w=1.6u l=0.13u
+xp13b pulse_n stopped_n vddv vddv sg13_lv_pmos w=1.6u l=0.13u
+xn13a pulse_n fired m_13 vss sg13_lv_nmos w=1.6u l=0.13u
+xn13b m_13 stopped_n vss vss sg13_lv_nmos w=1.6u l=0.13u
+
+* wire load estimates until layout
+cw_start_n start_n vss 0.5f
+cw_stop_n stop_n vss 0.5f
+cw_s1_n s1_n vss 0.5f
+cw_start_en start_en vss 0.5f
+cw_start_en_n start_en_n vss 0.5f
+cw_s2_n s2_n vss 0.5f
+cw_fired fired vss 0.5f
+cw_fired_n fired_n vss 0.5f
+cw_s3_n s3_n vss 0.5f
+cw_stop_en stop_en vss 0.5f
+cw_stop_en_n stop_en_n vss 0.5f
+cw_s4_n s4_n vss 0.5f
+cw_stopped stopped vss 0.5f
+cw_stopped_n stopped_n vss 0.5f
+cw_pulse_n pulse_n vss 0.5f
+.ends pulse_latch

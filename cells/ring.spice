@@ -1,0 +1,146 @@
+* Shrinking ring
+
+.subckt ring pulse_n clear_n n8 n9 vddv vss
+* 64 inverting stages. NAND A at n0 couples the pulse in and NAND B at n31 the clear.
+* Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
+* A is beta wide and B 1/beta wide, so that their shrinks add. The counter taps n8,
+* and n9, of opposite polarity, carries an equal dummy load.
+
+* NAND A, shrink gate and pulse input
+xa n63 pulse_n n0 vddv vss ring_nand beta=1.38
+
+* arc from A to B
+x1 n0 n1 vddv vss ring_inv
+x2 n1 n2 vddv vss ring_inv
+x3 n2 n3 vddv vss ring_inv
+x4 n3 n4 vddv vss ring_inv
+x5 n4 n5 vddv vss ring_inv
+x6 n5 n6 vddv vss ring_inv
+x7 n6 n7 vddv vss ring_inv
+x8 n7 n8 vddv vss ring_inv
+x9 n8 n9 vddv vss ring_inv
+x10 n9 n10 vddv vss ring_inv
+x11 n10 n11 vddv vss ring_inv
+x12 n11 n12 vddv vss ring_inv
+x13 n12 n13 vddv vss ring_inv
+x14 n13 n14 vddv vss ring_inv
+x15 n14 n15 vddv vss ring_inv
+x16 n15 n16 vddv vss ring_inv
+x17 n16 n17 vddv vss ring_inv
+x18 n17 n18 vddv vss ring_inv
+x19 n18 n19 vddv vss ring_inv
+x20 n19 n20 vddv vss ring_inv
+x21 n20 n21 vddv vss ring_inv
+x22 n21 n22 vddv vss ring_inv
+x23 n22 n23 vddv vss ring_inv
+x24 n23 n24 vddv vss ring_inv
+x25 n24 n25 vddv vss ring_inv
+x26 n25 n26 vddv vss ring_inv
+x27 n26 n27 vddv vss ring_inv
+x28 n27 n28 vddv vss ring_inv
+x29 n28 n29 vddv vss ring_inv
+x30 n29 n30 vddv vss ring_inv
+
+* NAND B, shrink gate and clear input
+xb n30 clear_n n31 vddv vss ring_nand beta=0.725
+
+* arc from B to A
+x32 n31 n32 vddv vss ring_inv
+x33 n32 n33 vddv vss ring_inv
+x34 n33 n34 vddv vss ring_inv
+x35 n34 n35 vddv vss ring_inv
+x36 n35 n36 vddv vss ring_inv
+x37 n36 n37 vddv vss ring_inv
+x38 n37 n38 vddv vss ring_inv
+x39 n38 n39 vddv vss ring_inv
+x40 n39 n40 vddv vss ring_inv
+x41 n40 n41 vddv vss ring_inv
+x42 n41 n42 vddv vss ring_inv
+x43 n42 n43 vddv vss ring_inv
+x44 n43 n44 vddv vss ring_inv
+x45 n44 n45 vddv vss ring_inv
+x46 n45 n46 vddv vss ring_inv
+x47 n46 n47 vddv vss ring_inv
+x48 n47 n48 vddv vss ring_inv
+x49 n48 n49 vddv vss ring_inv
+x50 n49 n50 vddv vss ring_inv
+x51 n50 n51 vddv vss ring_inv
+x52 n51 n52 vddv vss ring_inv
+x53 n52 n53 vddv vss ring_inv
+x54 n53 n54 vddv vss ring_inv
+x55 n54 n55 vddv vss ring_inv
+x56 n55 n56 vddv vss ring_inv
+x57 n56 n57 vddv vss ring_inv
+x58 n57 n58 vddv vss ring_inv
+x59 n58 n59 vddv vss ring_inv
+x60 n59 n60 vddv vss ring_inv
+x61 n60 n61 vddv vss ring_inv
+x62 n61 n62 vddv vss ring_inv
+x63 n62 n63 vddv vss ring_inv
+
+* wire load estimates until layout, one folded-row span per stage
+cw_n0 n0 vss 1f
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_n3 n3 vss 1f
+cw_n4 n4 vss 1f
+cw_n5 n5 vss 1f
+cw_n6 n6 vss 1f
+cw_n7 n7 vss 1f
+cw_n8 n8 vss 1f
+cw_n9 n9 vss 1f
+cw_n10 n10 vss 1f
+cw_n11 n11 vss 1f
+cw_n12 n12 vss 1f
+cw_n13 n13 vss 1f
+cw_n14 n14 vss 1f
+cw_n15 n15 vss 1f
+cw_n16 n16 vss 1f
+cw_n17 n17 vss 1f
+cw_n18 n18 vss 1f
+cw_n19 n19 vss 1f
+cw_n20 n20 vss 1f
+cw_n21 n21 vss 1f
+cw_n22 n22 vss 1f
+cw_n23 n23 vss 1f
+cw_n24 n24 vss 1f
+cw_n25 n25 vss 1f
+cw_n26 n26 vss 1f
+cw_n27 n27 vss 1f
+cw_n28 n28 vss 1f
+cw_n29 n29 vss 1f
+cw_n30 n30 vss 1f
+cw_n31 n31 vss 1f
+cw_n32 n32 vss 1f
+cw_n33 n33 vss 1f
+cw_n34 n34 vss 1f
+cw_n35 n35 vss 1f
+cw_n36 n36 vss 1f
+cw_n37 n37 vss 1f
+cw_n38 n38 vss 1f
+cw_n39 n39 vss 1f
+cw_n40 n40 vss 1f
+cw_n41 n41 vss 1f
+cw_n42 n42 vss 1f
+cw_n43 n43 vss 1f
+cw_n44 n44 vss 1f
+cw_n45 n45 vss 1f
+cw_n46 n46 vss 1f
+cw_n47 n47 vss 1f
+cw_n48 n48 vss 1f
+cw_n49 n49 vss 1f
+cw_n50 n50 vss 1f
+cw_n51 n51 vss 1f
+cw_n52 n52 vss 1f
+cw_n53 n53 vss 1f
+cw_n54 n54 vss 1f
+cw_n55 n55 vss 1f
+cw_n56 n56 vss 1f
+cw_n57 n57 vss 1f
+cw_n58 n58 vss 1f
+cw_n59 n59 vss 1f
+cw_n60 n60 vss 1f
+cw_n61 n61 vss 1f
+cw_n62 n62 vss 1f
+cw_n63 n63 vss 1f
+.ends ring

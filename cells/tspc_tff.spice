@@ -1,0 +1,38 @@
+* TSPC toggle flip-flop
+
+.subckt tspc_tff clk rst_n q qb vddv vss
+* Reset holds node t high through a PMOS on rst_n, which is a static path only while the
+* ring rests with clk low, so bit 0 starts at 0 however long the wait in ARMED lasts.
+
+* input stage, transparent while clk is low
+xp1 x t vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xp2 y clk x vddv sg13_lv_pmos w=0.5u l=0.13u
+xn3 y t vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* precharge stage, evaluates on clk high
+xp4 z clk vddv vddv sg13_lv_pmos w=0.4u l=0.13u
+xn5 z y w vss sg13_lv_nmos w=0.5u l=0.13u
+xn6 w clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* output stage on node t, the toggle's stored state
+xp7 t z vddv vddv sg13_lv_pmos w=0.5u l=0.13u
+xn8 t clk v vss sg13_lv_nmos w=0.5u l=0.13u
+xn9 v z u vss sg13_lv_nmos w=0.5u l=0.13u
+* rst_n in series with the pull-down so that reset never fights a clk edge
+xn10 u rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp11 t rst_n vddv vddv sg13_lv_pmos w=0.3u l=0.13u
+
+* output buffers, minimum size, each drives one latch or counter input
+xp12 q t vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xn12 q t vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp13 qb q vddv vddv sg13_lv_pmos w=0.6u l=0.13u
+xn13 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* wire load estimates until layout
+cw_x x vss 0.3f
+cw_y y vss 0.5f
+cw_z z vss 0.5f
+cw_t t vss 0.8f
+cw_q q vss 1f
+cw_qb qb vss 1f
+.ends tspc_tff

@@ -1,0 +1,1 @@
+"""Malrit models and calibration"""

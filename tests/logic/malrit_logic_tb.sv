@@ -1,0 +1,287 @@
+// Malrit logic testbench
+
+`timescale 1ns/1ps
+
+module malrit_logic_tb;
+
+    localparam realtime PERIOD = 5.0;
+    localparam realtime SLACK = 0.01;
+
+    logic       clk = 1'b0;
+    logic       rail_good = 1'b0;
+    logic       start = 1'b0;
+    logic       stop = 1'b0;
+    logic       fired, stopped, bit0, bit0_n;
+    logic       arm, ready, valid, latch_en, over_d;
+    logic [8:0] code_hi;
+
+    logic [9:0] code_held;
+    logic       over_held;
+
+    int failures = 0;
+    int checks = 0;
+    int conversions = 0;
+
+    realtime arm_rise = -1.0, arm_fall = -1.0;
+    realtime latch_rise = -1.0, latch_fall = -1.0;
+    realtime fired_rise = -1.0, ready_fall = -1.0;
+    realtime rail_fall = -1.0, valid_rise = -1.0;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    malrit_logic dut (
+        .clk      (clk),
+        .rail_good(rail_good),
+        .fired    (fired),
+        .stopped  (stopped),
+        .bit0_n   (bit0_n),
+        .arm      (arm),
+        .ready    (ready),
+        .valid    (valid),
+        .latch_en (latch_en),
+        .over_d   (over_d),
+        .code_hi  (code_hi)
+    );
+
+    malrit_analog_model analog (
+        .arm    (arm),
+        .start  (start),
+        .stop   (stop),
+        .fired  (fired),
+        .stopped(stopped),
+        .bit0   (bit0),
+        .bit0_n (bit0_n)
+    );
+
+    // Model the output latch
+    always_latch begin
+        if (latch_en)
+            {code_held, over_held} = {code_hi, bit0, over_d};
+    end
+
+    task automatic check(input bit good, input string what);
+        checks++;
+        if (!good) begin
+            failures++;
+            $display("FAIL %0.3f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic bit near(input realtime value, input realtime target);
+        return value > target - SLACK && value < target + SLACK;
+    endfunction
+
+    // Record the edges that the sequence checks need
+    always @(posedge arm) arm_rise = $realtime;
+    always @(negedge arm) arm_fall = $realtime;
+    always @(posedge latch_en) latch_rise = $realtime;
+    always @(negedge fired) fired_rise = -1.0;
+    always @(posedge fired) fired_rise = $realtime;
+    always @(negedge rail_good) rail_fall = $realtime;
+    always @(posedge valid) valid_rise = $realtime;
+
+    // Check that ready rises with arm and only in ARMED
+    always @(posedge ready) begin
+        #SLACK;
+        check(arm === 1'b1 && near(arm_rise, $realtime - SLACK),
+              "ready rose without arm rising");
+    end
+
+    always @(ready, latch_en, arm)
+        if (ready === 1'b1 && (latch_en !== 1'b0 || arm !== 1'b1))
+            check(1'b0, "ready high outside ARMED");
+
+    // Check that ready falls two to three clocks after the start
+    always @(negedge ready) begin
+        ready_fall = $realtime;
+        if (rail_good === 1'b1)
+            check(fired_rise >= 0.0 && $realtime - fired_rise > 2 * PERIOD - SLACK
+                  && $realtime - fired_rise < 3 * PERIOD + SLACK,
+                  $sformatf("ready fell %0.3f ns after fired", $realtime - fired_rise));
+    end
+
+    // Check that the latch is open for exactly one clock
+    always @(negedge latch_en) begin
+        latch_fall = $realtime;
+        if (rail_good === 1'b1)
+            check(near($realtime - latch_rise, PERIOD),
+                  $sformatf("latch_en high for %0.3f ns", $realtime - latch_rise));
+    end
+
+    // Check that valid rises as the latch closes
+    always @(posedge valid) begin
+        #SLACK;
+        check(latch_en === 1'b0 && near(latch_fall, $realtime - SLACK),
+              "valid rose without the latch closing");
+    end
+
+    // Check that valid falls with ready, after the next start
+    always @(negedge valid) begin
+        #SLACK;
+        if (rail_good === 1'b1)
+            check(fired === 1'b1 && near(ready_fall, $realtime - SLACK),
+                  "valid fell without a start");
+    end
+
+    // Check that the clear follows the latch by one clock and lasts two
+    always @(negedge arm) begin
+        #SLACK;
+        if (rail_good === 1'b1)
+            check(near(latch_fall, $realtime - SLACK - PERIOD),
+                  $sformatf("arm fell %0.3f ns after the latch closed",
+                            $realtime - SLACK - latch_fall));
+    end
+
+    always @(posedge arm) begin
+        if (arm_fall >= 0.0 && arm_fall > rail_fall + PERIOD)
+            check(near($realtime - arm_fall, 2 * PERIOD),
+                  $sformatf("arm low for %0.3f ns in CLEAR", $realtime - arm_fall));
+    end
+
+    // Check that a low rail holds every output off
+    always @(clk) begin
+        if (rail_good === 1'b0 && rail_fall >= 0.0 && $realtime > rail_fall + SLACK)
+            check(arm === 1'b0 && ready === 1'b0 && valid === 1'b0 && latch_en === 1'b0,
+                  "output high while the rail is down");
+    end
+
+    // Bring the rail up and check the wake-up
+    task automatic power_up(input realtime phase);
+        realtime rise;
+        @(posedge clk);
+        #(phase);
+        rail_good = 1'b1;
+        rise = $realtime;
+        @(posedge ready);
+        check($realtime - rise > 2 * PERIOD && $realtime - rise < 3 * PERIOD + SLACK,
+              $sformatf("ready %0.3f ns after rail_good", $realtime - rise));
+    endtask
+
+    // Run one conversion and check its code
+    task automatic convert(input int passes, input realtime loop_ns, input realtime phase,
+                           input bit with_stop, input int expected, input bit expect_over,
+                           input bit saturates = 1'b0);
+        realtime closed, started;
+        int waited;
+        waited = 0;
+        while (ready !== 1'b1 && waited < 40) begin
+            @(posedge clk);
+            waited++;
+        end
+        check(ready === 1'b1, "not ready for a conversion");
+        @(posedge clk);
+        #(phase);
+        analog.passes = passes;
+        analog.loop_ns = loop_ns;
+        analog.tap_ns = loop_ns / 4;
+        start = 1'b1;
+        started = $realtime;
+        #0.6;
+        if (with_stop)
+            stop = 1'b1;
+        #0.5;
+        start = 1'b0;
+        stop = 1'b0;
+
+        fork
+            @(posedge valid);
+            #(passes * loop_ns + 400.0);
+        join_any
+        disable fork;
+        conversions++;
+        if (valid !== 1'b1 || valid_rise < started) begin
+            check(1'b0, $sformatf("no valid, %0d passes of %0.2f ns", passes, loop_ns));
+            return;
+        end
+        #SLACK;
+        closed = latch_fall;
+
+        if (saturates)
+            check(code_held[9:1] == 9'h1ff && over_held === 1'b1,
+                  $sformatf("saturated code %0d over %b", code_held, over_held));
+        else
+            check(code_held == 10'(expected) && over_held === expect_over,
+                  $sformatf("code %0d over %b, expected %0d over %b (%0d passes of %0.2f ns, phase %0.2f ns)",
+                            code_held, over_held, expected, expect_over, passes, loop_ns, phase));
+        if (!saturates && passes > 0)
+            check(analog.last_pass_ns < closed,
+                  $sformatf("latch closed %0.3f ns before the last pass", analog.last_pass_ns - closed));
+    endtask
+
+    // Loops, clock phases and pass counts of the sweeps
+    const realtime loops[3] = '{5.5, 6.0, 6.5};
+    const realtime fast[2] = '{2.6, 3.0};
+    const realtime phases[6] = '{0.3, 1.1, 1.9, 2.6, 3.4, 4.3};
+    const int slow_passes[4] = '{24, 25, 62, 63};
+    const int fast_passes[3] = '{17, 100, 101};
+
+    initial begin
+        $display("power-up");
+        #23.0;
+        power_up(1.7);
+
+        $display("codes 1 to 8 against the pass count");
+        for (int n = 1; n <= 8; n++) begin
+            convert(n, 4.0, 1.3, 1'b1, n, 1'b0);
+            convert(n, 6.5, 3.9, 1'b1, n, 1'b0);
+        end
+
+        $display("larger codes");
+        convert(0, 4.0, 2.2, 1'b1, 0, 1'b0);
+        convert(37, 3.0, 0.7, 1'b1, 37, 1'b0);
+        convert(200, 4.5, 2.9, 1'b1, 200, 1'b0);
+        convert(1021, 3.0, 4.1, 1'b1, 1021, 1'b0);
+
+        $display("bit 1 every 11 to 13 ns at several clock phases");
+        foreach (loops[i])
+            foreach (phases[j])
+                foreach (slow_passes[k])
+                    convert(slow_passes[k], loops[i], phases[j], 1'b1, slow_passes[k], 1'b0);
+
+        $display("fast loops");
+        foreach (fast[i])
+            foreach (phases[j])
+                foreach (fast_passes[k])
+                    convert(fast_passes[k], fast[i], phases[j], 1'b1, fast_passes[k], 1'b0);
+
+        $display("no stop");
+        convert(1, 4.0, 1.2, 1'b0, 1, 1'b1);
+        check(valid === 1'b1, "valid low after a conversion with no stop");
+
+        $display("saturation");
+        convert(1100, 2.6, 0.9, 1'b1, 0, 1'b1, 1'b1);
+
+        $display("rail drop during a conversion");
+        fork
+            convert(300, 3.0, 2.0, 1'b1, 300, 1'b0);
+            begin
+                @(posedge fired);
+                #120.0;
+                rail_good = 1'b0;
+                #SLACK;
+                check(arm === 1'b0 && ready === 1'b0 && valid === 1'b0 && latch_en === 1'b0,
+                      "outputs not off at once when the rail fell");
+            end
+        join_any
+        disable fork;
+        conversions++;
+        #31.0;
+        check(arm === 1'b0 && fired === 1'b0 && code_hi === 9'd0, "not in OFF while the rail is down");
+        power_up(3.1);
+        convert(5, 4.0, 1.3, 1'b1, 5, 1'b0);
+
+        $display("conversions: %0d", conversions);
+        $display("checks: %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #2ms;
+        $display("FAIL timeout");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule
