@@ -127,7 +127,7 @@ def deck(case, process, vdd, header, netlist):
         for name in OUTPUTS[:11]:
             lines.append(f"meas tran read{read}_{name} find v({name}) at=$&at_{read}")
     lines += case.extra_measures
-    lines += ["rusage totcputime", ".endc", ".end"]
+    lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -35,6 +35,6 @@ meas tran arrival_12 when v(xcore.xring.n16)=$&th rise=12
 let resolution_ps = (width_2 - width_12) / 10 * 1e12
 let loop_ns = (arrival_12 - arrival_2) / 10 * 1e9
 print resolution_ps loop_ns
-rusage totcputime
+rusage time
 .endc
 .end

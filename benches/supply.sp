@@ -71,6 +71,6 @@ let resolution_nominal_ps = r_nominal * 1e12
 let resolution_high_ps = r_high * 1e12
 let resolution_change_pct = 100 * abs(r_low - r_high) / r_nominal
 print resolution_low_ps resolution_nominal_ps resolution_high_ps resolution_change_pct
-rusage totcputime
+rusage time
 .endc
 .end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of Malrit was reviewed before design work by reviewers who had only the
+specification and the plan, and a second set of cases was found later by reading the plan
+again. Each finding below is a failing case worked through the plan, the fix that the design
+carries, and the test or run that covers it. A test marked *pending* does not exist yet and
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three equal samples of counter bit 1 at 200 MHz span 10 ns, while bit 1 changes only
+       every 12 to 13 ns at the slow end, so RUN ended inside live conversions.
+     - high
+     - RUN ends after five equal samples (20 ns), counted only inside RUN. The loop is held
+       to at most 6.5 ns.
+     - ``logic`` bench, bit 1 changing every 11, 12 and 13 ns at several clock phases
+       (exists). Row ``loop_slow_end`` on ``ring.loop_ns`` (exists, missed at ss 85 C).
+       ``convert`` and ``rate`` at ss_cold (exist).
+   * - R2
+     - A counter clocked on the rising edge of bit 0 holds ceil(N/2), so odd pass counts
+       read two high.
+     - high
+     - The counter advances when bit 0 falls (it is clocked from the TSPC's inverted
+       output).
+     - ``logic`` bench, code against pass count for 1 to 8 passes (exists).
+       ``convert.error_lsb`` at tt (exists).
+   * - R3
+     - A reset-dominant latch set again when start outlasted stop, so NAND A stayed forced
+       high and the code came out near 1.
+     - high
+     - The pulse latch captures edges. Start sets ``fired``, stop sets ``stopped``, and
+       neither falls until disarm.
+     - ``sequence`` bench at tt, start held 1.5 ns with stop 0.3 ns and the reverse, row
+       ``held_edges`` (exists).
+   * - R4
+     - DONE went straight to CLEAR, so one clock edge closed the output latch and reset
+       bit 0, and an odd count could read one low.
+     - medium
+     - The TSPC and counter reset one clock after the latch closes (LATCH, DONE, then
+       CLEAR).
+     - ``logic`` bench sequence checks (exists). Row ``odd_count`` on every ``convert``
+       conversion that ends on an odd count, at every corner (exists).
+   * - R5
+     - After CLEAR the TSPC's nodes hold on charge and drift at ff_hot, so a start long
+       after ready began from an undefined bit 0.
+     - high
+     - The TSPC and counter are held in reset through ARMED (their reset is ``fired``)
+       and released by the start edge. The tap is eight stages after NAND A.
+     - ``hold`` bench at ff_hot, a 20 us wait in ARMED against a 20 ns wait (exists).
+   * - R6
+     - Mismatch of 62 inverters adds a random shrink of the same order as the designed
+       one, so some dies stretch instead of shrink.
+     - high
+     - The mismatch spread is printed by the 12-seed ring run. Device sizing for sigma of r
+       at most r/3, and the row that every seed shrinks, belong to the corners work.
+     - ``ring`` 12-seed run, stretch row ``resolution_sigma`` (exists). Row that every
+       seed shrinks and a convert run on the worst seed (pending).
+   * - R7
+     - About 40 flip-flops on the free-running clock drew about twice the control's power
+       share.
+     - medium
+     - One bit is synchronised, the sampling flip-flops are clock-gated outside RUN, and
+       ten flip-flops stand on the free-running clock.
+     - ``power.power_mw`` at tt with the logic share printed beside it (exists).
+   * - R8
+     - The header could not meet drop, leakage and wake-up together with inverter-size
+       clamps.
+     - medium
+     - The header is sized at the ss_cold RUN current with a 0.18 um channel, whose
+       ff_hot off current was computed first. The clamps use minimum devices.
+     - ``leak`` at ff_hot, the lowest gated rail printed by ``power``, ``wake`` at every
+       corner (exist).
+   * - R9
+     - Five conversions with about 2,400 transistor instances took 34 to 69 minutes.
+     - medium
+     - ``convert``, ``sequence`` and ``rate`` co-simulate the synthesised logic in Icarus
+       through ``d_cosim``, with a kit buffer at every boundary and 20 ps bridge delays.
+       Their decks run in parallel, one ngspice thread each.
+     - CPU time of every run in the bench table of the README (exists).
+   * - R10
+     - The shrink follows the rise-fall difference, and centred at 12 ps it fell to 5 ps at
+       ff, -40 C.
+     - medium
+     - The ratios in the plan were not reproduced by the kit. The ring bench gives 0.60
+       of typical at ff, -40 C and 2.2 at ss, 85 C with the present sizes, a spread larger
+       than the window of 7 to 21 ps. The centring is part of the corners work.
+     - ``resolution`` row at both temperature ends of every corner, ``supply`` at tt
+       (exist, missed outside tt).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A stop that arrives while the macro is armed and idle sets ``stopped``, so the next
+       good start injects nothing and reads code 0 with ``valid`` high.
+     - high
+     - ``stopped`` can be set only once ``fired`` is set and stop has been seen low since.
+     - ``sequence`` bench at tt, a start without a stop, a stop 100 ns later, then a
+       0.9 ns conversion, rows ``late_stop`` and ``late_stop_flags`` (exist).
+   * - S2
+     - Start and stop still high at re-arming set the level-sensitive latch again at
+       once, so ``valid`` drops and code 0 replaces the good code.
+     - high
+     - Each set input of the pulse latch is enabled only after that input has been seen
+       low since the last disarm.
+     - ``sequence`` bench at tt, inputs held high for 500 ns, rows ``held_inputs`` and
+       ``held_inputs_restarts`` (exist).
+   * - S3
+     - With the loop near 2.5 ns, bit 1 changes in step with the 5 ns samples, so a skew of
+       a few tens of picoseconds gives five equal samples while the pulse still circulates.
+     - medium
+     - The loop is held to at least 2.6 ns at ff, 1.32 V and both temperature ends. The
+       slow end stays at 6.5 ns, which the present ring reaches at 6.6 ns.
+     - Row ``loop_fast_end`` on ``ring.loop_ns`` (exists).
+   * - S4
+     - A 2 ns input at a 2.4 ns loop leaves a 0.4 ns gap, and a lost pulse reads as a fast,
+       low-power conversion in ``rate`` and ``power``.
+     - medium
+     - Every corner converts a 2 ns input, and ``rate`` and ``power`` check their codes
+       against their own two-point calibration.
+     - Rows ``full_scale_code``, ``rate_code`` and ``power_code`` (exist).

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry is a failure met while the converter was designed, with its cause and the fix.
+
+Ring sizing swept with a fixed-level pulse source
+-------------------------------------------------
+
+A first sizing sweep of the ring gave a supply sensitivity of the shrink of about 5% with
+a PMOS four times the NMOS. The ``supply`` bench then gave 31% for the same sizes. The
+sweep's pulse and clear sources stayed at 1.2 V while the ring's supply moved, so NAND A's
+second input was overdriven at 1.08 V and underdriven at 1.32 V, which changed its strength
+with the supply and cancelled most of the true dependence. The sweep's corner runs at 1.08
+and 1.32 V were wrong in the same way. The sources now follow the ring's supply in every
+deck, and the sizes were rechecked with the ``ring`` and ``supply`` benches.
+
+Shrink near the rise-fall balance point
+---------------------------------------
+
+A PMOS 3.5 times the NMOS brought the supply sensitivity of the shrink down to 22% at tt,
+but the ring then sat close to the width ratio at which the two inhomogeneous NANDs give no
+shrink. Temperature and process move that balance point, and the shrink spread from 6.3 ps at
+ff, -40 C to 28 ps at ss, 85 C in a sizing sweep. The ring inverters were set to a PMOS four
+times the NMOS, on the side where the NMOS is the weak device. Neither the corner spread nor
+the supply sensitivity is met there yet, which is recorded as pending.
+
+Operating point of the ring at ss, -40 C
+----------------------------------------
+
+The ring has two static states, and with no clear active at time zero ngspice's gmin and
+source stepping failed at ss, -40 C. Every ring deck now starts with the clear low, which
+leaves one operating point.
+
+Measures against a parameter in the control block
+-------------------------------------------------
+
+``.meas`` results and ``.param`` values are not vectors in ngspice's control block, so the
+first ring bench printed no figure. The thresholds are now taken from the supply node
+(``v(vddv)[0] / 2``) and the measures run in the control block. Values that must survive
+``alterparam`` and ``reset`` are kept in control variables, because a new run starts a new
+plot.
+
+Equality counter counting reset values
+--------------------------------------
+
+In a first version of the control, the three gated clock edges that fill the bit 1
+synchroniser counted as samples, so a conversion at a 4.5 ns loop ended after code 10
+instead of 200. The RTL bench showed it. The equality counter now starts at 3, so five
+real samples are needed.
+
+d_cosim path in lower case
+--------------------------
+
+ngspice lowercases the path of the Icarus object in ``d_cosim``'s ``sim_args``, and does not
+expand environment variables there. An object under a folder with capitals is not found, and
+ngspice only warns. ``make logic`` writes the include with an absolute path and, where the
+project's folder has capitals, copies the object to a lower-case folder under ``/tmp``.
