@@ -11,9 +11,13 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all logic tables test signoff convert-demo blocks clean
+.PHONY: all setup logic tables test signoff demo blocks clean
 
 all: logic tables
+
+# Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Control and counter on the kit's standard cells
 logic: build/logic/malrit_logic.spice build/logic/malrit_logic_cosim.vvp \
@@ -67,7 +71,7 @@ blocks:
 	done; done
 
 # Project tests
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off run
@@ -75,8 +79,8 @@ signoff: logic
 	signoff run signoff/malrit.toml
 
 # Three conversions at typical, codes printed
-convert-demo: logic
-	signoff sim signoff/malrit.toml demo --corner tt --samples 0
+demo: setup logic
+	$(PYTHON) scripts/demo.py
 
 clean:
 	rm -rf build spec

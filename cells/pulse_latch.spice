@@ -3,7 +3,8 @@
 .subckt pulse_latch start stop arm fired stopped pulse_n vddv vss
 * Each set input is enabled only once that input has been seen low while armed, and stop
 * only once fired is set. An input still high at re-arming, or a late stop while idle,
-* therefore sets nothing, and each arming takes exactly one pulse.
+* therefore sets nothing, and each arming takes exactly one pulse. Series stacks carry
+* the area and perimeter of their shared diffusion explicitly.
 
 * input inverters for the low-level enables, minimum size
 xpis start_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u
@@ -14,64 +15,64 @@ xnip stop_n stop vss vss sg13_lv_nmos w=0.3u l=0.13u
 * start enable: set by arm with start low, cleared by disarm
 xp1a s1_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp1b s1_n start_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn1a s1_n arm m_1 vss sg13_lv_nmos w=0.6u l=0.13u
-xn1b m_1 start_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn1a s1_n arm m_1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn1b m_1 start_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xp2a start_en s1_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp2b start_en start_en_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn2a start_en s1_n m_2 vss sg13_lv_nmos w=0.6u l=0.13u
-xn2b m_2 start_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn2a start_en s1_n m_2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn2b m_2 start_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xp3a start_en_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp3b start_en_n start_en vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn3a start_en_n arm m_3 vss sg13_lv_nmos w=0.6u l=0.13u
-xn3b m_3 start_en vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn3a start_en_n arm m_3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn3b m_3 start_en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 
 * fired: set by the start edge, held until disarm
 xp4a s2_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u
 xp4b s2_n start_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u
-xn4a s2_n start m_4 vss sg13_lv_nmos w=0.8u l=0.13u
-xn4b m_4 start_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn4a s2_n start m_4 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn4b m_4 start_en vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 xp5a fired s2_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
 xp5b fired fired_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
-xn5a fired s2_n m_5 vss sg13_lv_nmos w=0.8u l=0.13u
-xn5b m_5 fired_n vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn5a fired s2_n m_5 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn5b m_5 fired_n vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 xp6a fired_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp6b fired_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn6a fired_n arm m_6 vss sg13_lv_nmos w=0.6u l=0.13u
-xn6b m_6 fired vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn6a fired_n arm m_6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn6b m_6 fired vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 
 * stop enable: set once fired with stop low
 xp7a s3_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp7b s3_n stop_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn7a s3_n fired m_7 vss sg13_lv_nmos w=0.6u l=0.13u
-xn7b m_7 stop_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn7a s3_n fired m_7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn7b m_7 stop_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xp8a stop_en s3_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp8b stop_en stop_en_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn8a stop_en s3_n m_8 vss sg13_lv_nmos w=0.6u l=0.13u
-xn8b m_8 stop_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn8a stop_en s3_n m_8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn8b m_8 stop_en_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xp9a stop_en_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp9b stop_en_n stop_en vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn9a stop_en_n arm m_9 vss sg13_lv_nmos w=0.6u l=0.13u
-xn9b m_9 stop_en vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn9a stop_en_n arm m_9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn9b m_9 stop_en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 
 * stopped: set by the stop edge, held until disarm
 xp10a s4_n stop vddv vddv sg13_lv_pmos w=0.6u l=0.13u
 xp10b s4_n stop_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u
-xn10a s4_n stop m_10 vss sg13_lv_nmos w=0.8u l=0.13u
-xn10b m_10 stop_en vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn10a s4_n stop m_10 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn10b m_10 stop_en vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 xp11a stopped s4_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
 xp11b stopped stopped_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
-xn11a stopped s4_n m_11 vss sg13_lv_nmos w=0.8u l=0.13u
-xn11b m_11 stopped_n vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn11a stopped s4_n m_11 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn11b m_11 stopped_n vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 xp12a stopped_n arm vddv vddv sg13_lv_pmos w=0.8u l=0.13u
 xp12b stopped_n stopped vddv vddv sg13_lv_pmos w=0.8u l=0.13u
-xn12a stopped_n arm m_12 vss sg13_lv_nmos w=0.8u l=0.13u
-xn12b m_12 stopped vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn12a stopped_n arm m_12 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn12b m_12 stopped vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 
 * pulse driver into NAND A, sized for its 1.4x gate load
 xp13a pulse_n fired vddv vddv sg13_lv_pmos w=1.6u l=0.13u
 xp13b pulse_n stopped_n vddv vddv sg13_lv_pmos w=1.6u l=0.13u
-xn13a pulse_n fired m_13 vss sg13_lv_nmos w=1.6u l=0.13u
-xn13b m_13 stopped_n vss vss sg13_lv_nmos w=1.6u l=0.13u
+xn13a pulse_n fired m_13 vss sg13_lv_nmos w=1.6u l=0.13u as=0.304p ad=0.544p ps=1.98u pd=3.88u
+xn13b m_13 stopped_n vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.304p ps=3.88u pd=1.98u
 
 * wire load estimates until layout
 cw_start_n start_n vss 0.5f

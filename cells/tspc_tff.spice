@@ -1,25 +1,27 @@
 * TSPC toggle flip-flop
 
 .subckt tspc_tff clk rst_n q qb vddv vss
-* Reset holds node t high through a PMOS on rst_n, which is a static path only while the
-* ring rests with clk low, so bit 0 starts at 0 however long the wait in ARMED lasts.
+* Reset drives node t high through a PMOS on rst_n and opens the pull-down at xn10, so
+* bit 0 stays 0 however long the wait in ARMED lasts.
+
+* Series stacks carry the area and perimeter of their shared diffusion explicitly.
 
 * input stage, transparent while clk is low
-xp1 x t vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xp2 y clk x vddv sg13_lv_pmos w=0.5u l=0.13u
+xp1 x t vddv vddv sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
+xp2 y clk x vddv sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 xn3 y t vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * precharge stage, evaluates on clk high
 xp4 z clk vddv vddv sg13_lv_pmos w=0.4u l=0.13u
-xn5 z y w vss sg13_lv_nmos w=0.5u l=0.13u
-xn6 w clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn5 z y w vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xn6 w clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 
 * output stage on node t, the toggle's stored state
 xp7 t z vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn8 t clk v vss sg13_lv_nmos w=0.5u l=0.13u
-xn9 v z u vss sg13_lv_nmos w=0.5u l=0.13u
+xn8 t clk v vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xn9 v z u vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.095p ps=0.88u pd=0.88u
 * rst_n in series with the pull-down so that reset never fights a clk edge
-xn10 u rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn10 u rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 xp11 t rst_n vddv vddv sg13_lv_pmos w=0.3u l=0.13u
 
 * output buffers, minimum size, each drives one latch or counter input

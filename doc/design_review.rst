@@ -93,9 +93,10 @@ First review
      - The shrink follows the rise-fall difference, and centred at 12 ps it fell to 5 ps at
        ff, -40 C.
      - medium
-     - The ratios in the plan were not reproduced by the kit. The ring bench gives 0.60
-       of typical at ff, -40 C and 2.2 at ss, 85 C with the present sizes, a spread larger
-       than the window of 7 to 21 ps. The centring is part of the corners work.
+     - The ratios of the plan were not reproduced on the kit. With the present sizes the
+       ring bench gives 6.6 ps at ff, -40 C and 23.7 ps at ss, 85 C, against 9.9 and 13.9 ps
+       at the two temperature ends of tt, a spread wider than the window of 7 to 21 ps. The
+       centring and the inverter ratio are part of the corners work.
      - ``resolution`` row at both temperature ends of every corner, ``supply`` at tt
        (exist, missed outside tt).
 
