@@ -29,7 +29,7 @@ def sequence_cases(process):
     """Edge and sequence cases, each judged against a plain 0.9 ns conversion."""
     second = T_START + 250e-9
     held = Case("held_inputs", [(T_START, 500e-9)], [(T_START + 0.9e-9, 500e-9)],
-                stop_at=T_START + 700e-9, stop_when="")
+                stop_at=T_START + 560e-9, stop_when="")
     held.extra_measures = [f"meas tran valid_low min v(valid) from=$&at_1 to={held.stop_at - 1e-9:.6g}"]
     return [
         single("plain", 0.9e-9, process),
@@ -41,7 +41,7 @@ def sequence_cases(process):
         # a start with no stop, a late stop while armed, then a good conversion
         Case("late_stop", [(T_START, PULSE), (second, PULSE)],
              [(T_START + 100e-9, PULSE), (second + 0.9e-9, PULSE)], reads=2,
-             stop_at=second + conversion_time(0.9e-9, process), stop_when=""),
+             stop_at=second + conversion_time(0.9e-9, process), stop_after=second),
 
         # start and stop held high far beyond the next arming
         held,

@@ -1,11 +1,12 @@
 * Hold bench: a long wait in ARMED against a short one
 .include $ROOT/cells/ring.spice
 .include $ROOT/cells/core.spice
-.include $ROOT/build/logic/malrit_logic.spice
+.include $ROOT/build/logic/logic_cosim.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The control clock is held low, so the arming is driven here. The counter and the TSPC
-* see exactly what they see in ARMED: rst_n low on fired, and a resting ring tap.
+* see exactly what they see in ARMED: rst_n low on fired, and a resting ring tap. The
+* logic runs in Icarus, since only the counter acts and the wait is long.
 .param wait=20u
 vvdd vddv 0 {vdd}
 vvss vss 0 0

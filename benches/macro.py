@@ -45,6 +45,7 @@ class Case:
     enable: bool = True
     clock: bool = True
     stop_when: str = "valid"
+    stop_after: float = 0.0
 
 
 def corner():
@@ -108,14 +109,21 @@ def deck(case, process, vdd, header, netlist):
         "* receiver pin loads",
     ]
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
+    if case.stop_after:
+        # monitor that follows valid only after the last start, so the run can end there
+        lines += ["", f"bdone done 0 v = time > {case.stop_after:.6g} ? v(valid) : 0"]
     saves = ["v(" + name + ")" for name in OUTPUTS] + case.extra_saves
+    if case.stop_after:
+        saves.append("v(done)")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
     ]
-    if case.stop_when:
+    if case.stop_after:
+        lines.append(f"stop when v(done) > {0.95 * vdd:.4g}")
+    elif case.stop_when:
         # end the run once the output is fully high, since the rest is idle clocking
         lines.append(f"stop when v({case.stop_when}) > {0.95 * vdd:.4g}")
     lines.append(f"tran 20p {tstop:.6g} 0 20p")

@@ -28,7 +28,7 @@ def main():
     second = T_START + PERIOD
     pair = Case("back_to_back", [(T_START, PULSE), (second, PULSE)],
                 [(T_START + FULL_SCALE, PULSE), (second + FULL_SCALE, PULSE)], reads=2,
-                stop_at=second + conversion_time(FULL_SCALE, process), stop_when="")
+                stop_at=second + conversion_time(FULL_SCALE, process), stop_after=second)
     pair.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2"]
     cases = [pair, reference("tref", 0.6e-9, process), reference("tref2", 1.2e-9, process)]
 

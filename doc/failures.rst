@@ -55,3 +55,19 @@ ngspice lowercases the path of the Icarus object in ``d_cosim``'s ``sim_args``, 
 expand environment variables there. An object under a folder with capitals is not found, and
 ngspice only warns. ``make logic`` writes the include with an absolute path and, where the
 project's folder has capitals, copies the object to a lower-case folder under ``/tmp``.
+
+Powered-down operating point at ss, -40 C
+-----------------------------------------
+
+The wake bench's operating point, with ``en`` low and the gated rail collapsed, did not
+converge at ss, -40 C. ngspice spent over 14 minutes in source stepping before the run was
+stopped. The wake transient now starts from every node at 0 V (``uic``), which is a power-up
+from an unpowered macro.
+
+Rate run past its time limit
+----------------------------
+
+The first rate bench simulated a fixed 2.4 us, since its run length came from a generous
+estimate of the conversion time. The idle clocking after the second conversion cost as much
+as the conversions, and the run passed 45 minutes on a loaded machine. Runs with more than
+one conversion now end through a monitor source that follows ``valid`` after the last start.
