@@ -27,14 +27,15 @@ xlogic clk rail_good fired stopped bit0_n logic_arm ready valid latch_en over_d
 
 .control
 set num_threads=1
-save v(bit0) v(code_hi_0) v(code_hi_1) v(code_hi_2) v(code_hi_3) v(code_hi_4) v(code_hi_5) v(code_hi_6) v(code_hi_7) v(code_hi_8)
+save v(vddv) v(bit0) v(code_hi_0) v(code_hi_1) v(code_hi_2) v(code_hi_3) v(code_hi_4) v(code_hi_5) v(code_hi_6) v(code_hi_7) v(code_hi_8)
 
-* pass count after the long wait, read 1.5 us after the start
-tran 1n 21.5u 0 200p
-let long = v(bit0)[length(v(bit0)) - 1] > 0.6
+* pass count after the long wait, read 0.6 us after the start
+tran 1n 20.6u 0 1n
+let half = v(vddv)[0] / 2
+let long = v(bit0)[length(v(bit0)) - 1] gt half
 let weight = 2
 foreach bit 0 1 2 3 4 5 6 7 8
-  let long = long + weight * (v(code_hi_$bit)[length(v(bit0)) - 1] > 0.6)
+  let long = long + weight * (v(code_hi_$bit)[length(v(bit0)) - 1] gt half)
   let weight = weight * 2
 end
 set long_code = "$&long"
@@ -42,11 +43,12 @@ set long_code = "$&long"
 * the same after a 20 ns wait
 alterparam wait = 20n
 reset
-tran 1n 1.52u 0 200p
-let short = v(bit0)[length(v(bit0)) - 1] > 0.6
+tran 1n 0.62u 0 1n
+let half = v(vddv)[0] / 2
+let short = v(bit0)[length(v(bit0)) - 1] gt half
 let weight = 2
 foreach bit 0 1 2 3 4 5 6 7 8
-  let short = short + weight * (v(code_hi_$bit)[length(v(bit0)) - 1] > 0.6)
+  let short = short + weight * (v(code_hi_$bit)[length(v(bit0)) - 1] gt half)
   let weight = weight * 2
 end
 
