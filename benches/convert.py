@@ -12,8 +12,12 @@ from malrit.measure import parse_figures  # noqa: E402
 
 T_START = 80e-9
 PULSE = 0.5e-9
+# valid of the previous conversion falls within three clocks of the next start
+VALID_FALL = 30e-9
 INTERVALS = [0.6e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.2e-9, 2.0e-9]
 CHECKED = [0.7e-9, 0.9e-9, 1.1e-9]
+# an input that ends mid-way in an odd count at each process, from this bench's own line
+ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
 
 def single(name, interval, process, start_high=PULSE, stop_high=PULSE):
@@ -23,6 +27,10 @@ def single(name, interval, process, start_high=PULSE, stop_high=PULSE):
 
 def main_cases(process):
     return [single(f"t{round(t * 1e12)}ps", t, process) for t in INTERVALS]
+
+
+def odd_case(process):
+    return single("odd", ODD_INTERVAL[process], process)
 
 
 def sequence_cases(process):
@@ -41,7 +49,7 @@ def sequence_cases(process):
         # a start with no stop, a late stop while armed, then a good conversion
         Case("late_stop", [(T_START, PULSE), (second, PULSE)],
              [(T_START + 100e-9, PULSE), (second + 0.9e-9, PULSE)], reads=2,
-             stop_at=second + conversion_time(0.9e-9, process), stop_after=second),
+             stop_at=second + conversion_time(0.9e-9, process), stop_after=second + VALID_FALL),
 
         # start and stop held high far beyond the next arming
         held,
@@ -50,21 +58,25 @@ def sequence_cases(process):
 
 def convert(process, vdd, jobs):
     cases = main_cases(process)
-    done = run_all(cases, jobs)
+    done = run_all(cases + [odd_case(process)], jobs)
     codes, overs = [], 0
-    for case, text, _ in done:
+    for case, text, _ in done[:-1]:
         code, over = reads(case, text, vdd)[0]
         codes.append(code)
         overs += over
         print(f"code_{case.name} = {code}")
+    odd_code, odd_over = reads(done[-1][0], done[-1][1], vdd)[0]
+    overs += odd_over
+    print(f"code_odd = {odd_code}")
+    if odd_code % 2 == 0:
+        raise SystemExit(f"error: the odd-count input gave the even code {odd_code}; choose it again")
 
     calibration = solve(codes[0], codes[4])
     checked = [codes[INTERVALS.index(t)] for t in CHECKED]
     worst, _ = error_lsb(calibration, checked, CHECKED)
     full_scale, _ = error_lsb(calibration, [codes[5]], [INTERVALS[5]])
     odd = [(code, t) for code, t in zip(codes, INTERVALS) if code % 2 and t not in (0.6e-9, 1.2e-9)]
-    if not odd:
-        raise SystemExit(f"error: no conversion ended on an odd count ({codes})")
+    odd.append((odd_code, ODD_INTERVAL[process]))
     worst_odd, _ = error_lsb(calibration, [c for c, _ in odd], [t for _, t in odd])
 
     print(f"min_code_step = {min(code_steps(codes))}")

@@ -24,11 +24,12 @@ def reference(name, interval, process):
 def main():
     process, vdd, _, _ = corner()
 
-    # two full-scale conversions, the second at the next 1 us slot
+    # two full-scale conversions, the second at the next 1 us slot; the run ends at the
+    # second valid, once the first one has fallen
     second = T_START + PERIOD
     pair = Case("back_to_back", [(T_START, PULSE), (second, PULSE)],
                 [(T_START + FULL_SCALE, PULSE), (second + FULL_SCALE, PULSE)], reads=2,
-                stop_at=second + conversion_time(FULL_SCALE, process), stop_after=second)
+                stop_at=second + conversion_time(FULL_SCALE, process), stop_after=second + 30e-9)
     pair.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2"]
     cases = [pair, reference("tref", 0.6e-9, process), reference("tref2", 1.2e-9, process)]
 

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Hold bench"""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from macro import EDGE, LOGIC, ROOT, SOURCE_OHMS, STDCELL, corner
+
+sys.path.insert(0, str(ROOT))
+from malrit.measure import code_from_levels, parse_figures  # noqa: E402
+
+ARM = 5e-9
+INTERVAL = 0.9e-9
+PULSE = 0.5e-9
+READ_AFTER = 0.6e-6
+WAITS = {"long": 20e-6, "short": 20e-9}
+
+
+def deck(name, wait, vdd, header, netlist):
+    """Pulse latch, core and counter armed for a wait, then one conversion."""
+    start = ARM + wait
+    stop_at = start + READ_AFTER
+    bits = ["bit0"] + [f"code_hi_{bit}" for bit in range(9)]
+    lines = [
+        f"* Malrit hold after a {name} wait",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELL.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
+        f".include {ROOT}/cells/ring.spice",
+        f".include {ROOT}/cells/core.spice",
+        f".include {LOGIC['cosim']}",
+        "",
+        "* The control clock is held low and the arming is driven here, so the counter and",
+        "* the TSPC see what they see in ARMED: reset through fired, and a resting ring tap.",
+        f"vvdd vddv 0 {vdd}",
+        "vvss vss 0 0",
+        f"varm arm_src 0 pwl(0 0 {ARM:.6g} 0 {ARM + EDGE:.6g} {vdd})",
+        f"rarm arm_src arm {SOURCE_OHMS}",
+        f"vstart start_src 0 pwl(0 0 {start:.6g} 0 {start + EDGE:.6g} {vdd} {start + EDGE + PULSE:.6g} {vdd}"
+        f" {start + 2 * EDGE + PULSE:.6g} 0)",
+        f"rstart start_src start {SOURCE_OHMS}",
+        f"vstop stop_src 0 pwl(0 0 {start + INTERVAL:.6g} 0 {start + INTERVAL + EDGE:.6g} {vdd}"
+        f" {start + INTERVAL + EDGE + PULSE:.6g} {vdd} {start + INTERVAL + 2 * EDGE + PULSE:.6g} 0)",
+        f"rstop stop_src stop {SOURCE_OHMS}",
+        "vclk clk 0 0",
+        "vgood rail_good 0 0",
+        "",
+        "xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch",
+        "xcore pulse_n arm fired bit0 bit0_n vddv vss core",
+        "xlogic clk rail_good fired stopped bit0_n logic_arm ready valid latch_en over_d",
+        "+ " + " ".join(bits[1:]) + " vddv vss malrit_logic",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({bit})" for bit in bits),
+        # a long step bound is enough here, since both waits use the same one
+        f"tran 1n {stop_at:.6g} 0 1n",
+    ]
+    lines += [f"meas tran level_{bit} find v({bit}) at={stop_at - 1e-9:.6g}" for bit in bits]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n", bits
+
+
+def run(name, vdd, header, netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    text, bits = deck(name, WAITS[name], vdd, header, netlist)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+        _, status, usage = os.wait4(child.pid, 0)
+    if status != 0:
+        raise SystemExit(f"error: the {name} run failed, see {log}")
+    print(f"{name}: done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
+    levels = parse_figures(log.read_text(errors="replace"), [f"level_{bit}" for bit in bits])
+    return code_from_levels([levels[f"level_{bit}"] for bit in bits], vdd)
+
+
+def main():
+    process, vdd, header, netlist = corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/hold"))
+    with ThreadPoolExecutor(2) as pool:
+        codes = dict(zip(WAITS, pool.map(lambda name: run(name, vdd, header, netlist, folder / name), WAITS)))
+    print(f"code_long = {codes['long']}")
+    print(f"code_short = {codes['short']}")
+    print(f"hold_code_error = {abs(codes['long'] - codes['short'])}")
+
+
+if __name__ == "__main__":
+    main()
