@@ -85,9 +85,10 @@ First review
    * - R9
      - Five conversions with about 2,400 transistor instances took 34 to 69 minutes.
      - medium
-     - ``convert``, ``sequence`` and ``rate`` co-simulate the synthesised logic in Icarus
-       through ``d_cosim``, with a kit buffer at every boundary and 20 ps bridge delays.
-       Their decks run in parallel, one ngspice thread each.
+     - ``convert``, ``sequence``, ``rate`` and the macro run of ``power`` co-simulate the
+       synthesised logic in Icarus through ``d_cosim``, with a kit buffer at every boundary
+       and 20 ps bridge delays. ``power`` adds a run of the logic alone on kit transistors.
+       The decks of a bench run in parallel, one ngspice thread each.
      - CPU time of every run in the bench table of the README (exists).
    * - R10
      - The shrink follows the rise-fall difference, and centred at 12 ps it fell to 5 ps at
