@@ -36,7 +36,7 @@ def main():
 
     axes.set_xlabel("interval (ns)")
     axes.set_ylabel("code")
-    axes.set_title("Malrit codes, whole macro on transistors", fontsize=10)
+    axes.set_title("Malrit codes, analog blocks on transistors, logic co-simulated", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

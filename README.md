@@ -55,8 +55,8 @@ not met or not built yet.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of this commit's
-parent, read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
+Every figure below comes from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
+read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
 from the schematic with estimated wire loads, because the core is not drawn yet. The last
 line of that run is `SIGNOFF OPEN`: what is missed or not built stands in `signoff/pending`.
 
@@ -64,19 +64,19 @@ line of that run is `SIGNOFF OPEN`: what is missed or not built stands in `signo
 |---|---|---|---|
 | Resolution, every corner at -40 and 85 C | 7 to 21 ps | 10.2 and 13.9 ps (ring, tt); 20.1 and 23.7 ps (ring, ss_cold); 6.57 and 10.8 ps (ring, ff_hot) | missed, pending |
 | Change in resolution from 1.08 to 1.32 V | at most 30% | 30.9% (supply, tt) | missed, pending |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | TT_ERR (convert, tt); 1.0 LSB (convert, ss_cold); 0.67 LSB (convert, ff_hot) | STAT_ERR |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | RATE (rate, ss_cold) | STAT_RATE |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 LSB (convert, tt); 1.0 LSB (convert, ss_cold); 0.67 LSB (convert, ff_hot) | met |
+| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.86 MS/s (rate, ss_cold) | met |
 | Wake-up from enable to ready | at most 50 ns | 24.4 ns (wake, tt); 24.6 ns (wake, ss_cold); 19.3 ns (wake, ff_hot) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 213 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | POWER (power, tt) | STAT_POWER |
-| Codes rise monotonically at typical | step at least 1 | TT_STEP (convert, tt) | STAT_STEP |
-| Codes rise monotonically at every corner | step at least 1 | 5 (convert, ss_cold); 9 (convert, ff_hot) | STAT_CORNERS |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.302 mW, of which 0.121 mW logic (power, tt) | met |
+| Codes rise monotonically at typical | step at least 1 | 9 (convert, tt) | met |
+| Codes rise monotonically at every corner | step at least 1 | 5 (convert, ss_cold); 9 (convert, ff_hot) | met |
 | Loop delay, every corner at -40 and 85 C | at least 2.4 ns | 2.98 ns at ff -40 C to 6.60 ns at ss 85 C (ring) | met |
 | Model against the ring | within 10% | the model is not built | pending |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
 | rms code noise at full scale (stretch) | at most 0.5 LSB | the model is not built | not measured |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | SIGMA (ring, tt) | missed, recorded |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 0.81 (ring, tt, sample standard deviation of the 12 seed values over their mean, 15.5 ps) | missed, recorded |
 
 One of the 12 mismatch seeds stretches the pulse (-6.2 ps) instead of shrinking it, which
 confirms the analysis of the random shrink in the plan. Sizing for it is part of the corners
@@ -116,15 +116,15 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 | Bench | Circuit | Figures | Corners | CPU |
 |---|---|---|---|---|
-| ring | core, 1 ns pulse | resolution_ps (mean shrink over passes 2 to 12), loop_ns | every corner at -40 and 85 C, 12 seeds at tt | CPU_RING |
-| supply | core at 1.08, 1.2 and 1.32 V | resolution_change_pct | tt | CPU_SUPPLY |
-| convert | whole macro, 0.6, 0.7, 0.9, 1.1, 1.2 and 2 ns, one odd-count input | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner | CPU_CONVERT |
-| sequence | whole macro, start or stop held long, a late stop, inputs held high for 500 ns | code errors against a plain 0.9 ns conversion, false starts | tt | CPU_SEQUENCE |
-| rate | whole macro, two 2 ns conversions 1 us apart, and the two references | rate_msps, code_error_lsb | ss_cold | CPU_RATE |
-| power | whole macro over one 1 us period with a 2 ns input, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | CPU_POWER |
-| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | CPU_WAKE |
-| leak | whole macro, en low | idd_na, settling_pct | ff_hot | CPU_LEAK |
-| hold | pulse latch, core and counter, 20 us and 20 ns in ARMED | hold_code_error | ff_hot | CPU_HOLD |
+| ring | core, 1 ns pulse | resolution_ps (mean shrink over passes 2 to 12), loop_ns | every corner at -40 and 85 C, 12 seeds at tt | 19 CPU-min (18 runs) |
+| supply | core at 1.08, 1.2 and 1.32 V | resolution_change_pct | tt | 1.2 CPU-min |
+| convert | whole macro, 0.6, 0.7, 0.9, 1.1, 1.2 and 2 ns, one odd-count input | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner | 175 CPU-min (3 corners, 7 decks each) |
+| sequence | whole macro, start or stop held long, a late stop, inputs held high for 500 ns | code errors against a plain 0.9 ns conversion, false starts | tt | 40 CPU-min (5 decks) |
+| rate | whole macro, two 2 ns conversions 1 us apart, and the two references | rate_msps, code_error_lsb | ss_cold | 53 CPU-min (3 decks) |
+| power | whole macro over one 1 us period with a 2 ns input, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 54 CPU-min (4 decks) |
+| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 14 CPU-min (3 runs) |
+| leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.2 CPU-min |
+| hold | pulse latch, core and counter, 20 us and 20 ns in ARMED | hold_code_error | ff_hot | 9.3 CPU-min (2 decks) |
 | logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | under 1 s |
 
 The logic of convert, sequence, rate and the macro run of power runs in Icarus through
@@ -136,7 +136,8 @@ every boundary and every bridge delay set to 20 ps. The wake and leak benches an
 run of power use the kit's transistor netlists of the standard cells. The power figure adds
 the logic run's supply current to the macro run's, so the boundary buffers of the macro run
 are counted as well. The CPU times are those of the same CI run, summed over each bench's
-runs.
+runs. That run took 59 minutes in `signoff run` on 8 cores, about twice the 30 minutes
+aimed at, with the two full-scale conversions of rate at ss_cold as its longest deck.
 
 ## Repository
 
