@@ -4,14 +4,12 @@
 import os
 import sys
 
-from macro import ROOT, Case, conversion_time, corner, reads, run_all
+from macro import PULSE, ROOT, T_START, Case, conversion, conversion_time, corner, reads, run_all
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import code_steps, error_lsb, solve  # noqa: E402
 from malrit.measure import parse_figures  # noqa: E402
 
-T_START = 80e-9
-PULSE = 0.5e-9
 # valid of the previous conversion falls within three clocks of the next start
 VALID_FALL = 30e-9
 INTERVALS = [0.6e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.2e-9, 2.0e-9]
@@ -20,17 +18,14 @@ CHECKED = [0.7e-9, 0.9e-9, 1.1e-9]
 ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
 
-def single(name, interval, process, start_high=PULSE, stop_high=PULSE):
-    return Case(name, [(T_START, start_high)], [(T_START + interval, stop_high)],
-                stop_at=T_START + conversion_time(interval, process))
 
 
 def main_cases(process):
-    return [single(f"t{round(t * 1e12)}ps", t, process) for t in INTERVALS]
+    return [conversion(f"t{round(t * 1e12)}ps", t, process) for t in INTERVALS]
 
 
 def odd_case(process):
-    return single("odd", ODD_INTERVAL[process], process)
+    return conversion("odd", ODD_INTERVAL[process], process)
 
 
 def sequence_cases(process):
@@ -40,11 +35,11 @@ def sequence_cases(process):
                 stop_at=T_START + 560e-9, stop_when="")
     held.extra_measures = [f"meas tran valid_low min v(valid) from=$&at_1 to={held.stop_at - 1e-9:.6g}"]
     return [
-        single("plain", 0.9e-9, process),
+        conversion("plain", 0.9e-9, process),
 
         # start outlasting stop, and the reverse
-        single("start_held", 0.9e-9, process, start_high=1.5e-9, stop_high=0.3e-9),
-        single("stop_held", 0.9e-9, process, start_high=0.3e-9, stop_high=1.5e-9),
+        conversion("start_held", 0.9e-9, process, start_high=1.5e-9, stop_high=0.3e-9),
+        conversion("stop_held", 0.9e-9, process, start_high=0.3e-9, stop_high=1.5e-9),
 
         # a start with no stop, a late stop while armed, then a good conversion
         Case("late_stop", [(T_START, PULSE), (second, PULSE)],

@@ -25,6 +25,8 @@ CLOCK_PERIOD = 5e-9
 EN_RISE = 2e-9
 OUTPUT_LOAD = "5f"
 READ_DELAY = 0.0
+T_START = 80e-9
+PULSE = 0.5e-9
 
 # slowest loop and smallest shrink expected at each process, for run lengths only
 LOOP_MAX = {"tt": 4.6e-9, "ss": 6.6e-9, "ff": 4.0e-9}
@@ -56,6 +58,12 @@ def corner():
     if not all((process, vdd, header, netlist)):
         raise SystemExit("error: run under signoff, which sets SIGNOFF_PROCESS, _VDD, _HEADER and _NETLIST")
     return process, float(vdd), header, netlist
+
+
+def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start=T_START):
+    """One conversion of the given interval, with the run long enough for it."""
+    return Case(name, [(start, start_high)], [(start + interval, stop_high)],
+                stop_at=start + conversion_time(interval, process))
 
 
 def conversion_time(interval, process):

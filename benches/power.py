@@ -8,17 +8,15 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, ROOT, SOURCE_OHMS, STDCELL, Case,
-                   conversion_time, corner, pwl, reads, run_all)
+from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, Case,
+                   conversion, conversion_time, corner, pwl, reads, run_all)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
 from malrit.measure import parse_figures  # noqa: E402
 
-T_START = 80e-9
 PERIOD = 1e-6
 FULL_SCALE = 2e-9
-PULSE = 0.5e-9
 
 # passes of a 2 ns input and loop delay at tt, from the convert and ring benches
 PASSES_TT = 158
@@ -102,17 +100,13 @@ def run_logic(vdd, header, netlist, folder):
     return parse_figures(log.read_text(errors="replace"), ["logic_current"])["logic_current"]
 
 
-def reference(name, interval, process):
-    return Case(name, [(T_START, PULSE)], [(T_START + interval, PULSE)],
-                stop_at=T_START + conversion_time(interval, process))
-
 
 def main():
     process, vdd, header, netlist = corner()
     if process != "tt":
         raise SystemExit("error: the logic run's pass count and loop are set for tt")
     cases = [period("macro", "cosim", vdd),
-             reference("tref", 0.6e-9, process), reference("tref2", 1.2e-9, process)]
+             conversion("tref", 0.6e-9, process), conversion("tref2", 1.2e-9, process)]
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro"))
     with ThreadPoolExecutor(1) as pool:
         logic_run = pool.submit(run_logic, vdd, header, netlist, folder / "logic")

@@ -4,21 +4,15 @@
 import os
 import sys
 
-from macro import ROOT, Case, conversion_time, corner, reads, run_all
+from macro import PULSE, ROOT, T_START, Case, conversion, conversion_time, corner, reads, run_all
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
 from malrit.measure import parse_figures, rate_msps  # noqa: E402
 
-T_START = 80e-9
 PERIOD = 1e-6
 FULL_SCALE = 2e-9
-PULSE = 0.5e-9
 
-
-def reference(name, interval, process):
-    return Case(name, [(T_START, PULSE)], [(T_START + interval, PULSE)],
-                stop_at=T_START + conversion_time(interval, process))
 
 
 def main():
@@ -31,7 +25,7 @@ def main():
                 [(T_START + FULL_SCALE, PULSE), (second + FULL_SCALE, PULSE)], reads=2,
                 stop_at=second + conversion_time(FULL_SCALE, process), stop_after=second + 30e-9)
     pair.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2"]
-    cases = [pair, reference("tref", 0.6e-9, process), reference("tref2", 1.2e-9, process)]
+    cases = [pair, conversion("tref", 0.6e-9, process), conversion("tref2", 1.2e-9, process)]
 
     done = {case.name: (case, text) for case, text, _ in run_all(cases, int(os.environ.get("MALRIT_JOBS", "3")))}
     codes = {name: [code for code, _ in reads(case, text, vdd)] for name, (case, text) in done.items()}

@@ -34,11 +34,11 @@ def main():
                       SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder))
 
-    from convert import single
+    from macro import conversion
     from macro import reads, run_all
 
     # convert the three widths in parallel
-    cases = [single(f"t{round(t * 1e12)}ps", t, "tt") for t in INTERVALS]
+    cases = [conversion(f"t{round(t * 1e12)}ps", t, "tt") for t in INTERVALS]
     print("converting 0.7, 0.9 and 1.1 ns at tt, about 5 CPU-minutes each", flush=True)
     for case, text, _ in run_all(cases, 3):
         code, over = reads(case, text, 1.2)[0]
