@@ -7,22 +7,30 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from macro import EDGE, LOGIC, ROOT, SOURCE_OHMS, STDCELL, corner
+from macro import CPU_SECONDS, DEFAULT_TRIM, EDGE, LOGIC, LOOP_MAX, ROOT, SHRINK_MIN, SOURCE_OHMS, STDCELL, corner, report_cpu, trim_levels
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import code_from_levels, parse_figures  # noqa: E402
 
 ARM = 5e-9
-INTERVAL = 0.9e-9
+# the count only shows whether the TSPC kept its state, so a short input will do
+INTERVAL = 0.5e-9
 PULSE = 0.5e-9
-READ_AFTER = 0.6e-6
 WAITS = {"long": 20e-6, "short": 20e-9}
+# bit 0 must rest this long before the read, or the count was still running
+QUIET = 20e-9
 
 
-def deck(name, wait, vdd, header, netlist):
+def read_after(process):
+    """Time from the start until every pass has been counted, with margin."""
+    passes = INTERVAL / SHRINK_MIN[process] + 4
+    return passes * LOOP_MAX[process] + 40e-9
+
+
+def deck(name, wait, process, vdd, header, netlist):
     """Pulse latch, core and counter armed for a wait, then one conversion."""
     start = ARM + wait
-    stop_at = start + READ_AFTER
+    stop_at = start + read_after(process)
     bits = ["bit0"] + [f"code_hi_{bit}" for bit in range(9)]
     lines = [
         f"* Malrit hold after a {name} wait",
@@ -49,7 +57,7 @@ def deck(name, wait, vdd, header, netlist):
         "vgood rail_good 0 0",
         "",
         "xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch",
-        "xcore pulse_n arm fired bit0 bit0_n vddv vss core",
+        f"xcore pulse_n arm fired bit0 bit0_n {trim_levels(DEFAULT_TRIM)} vddv vss core",
         "xlogic clk rail_good fired stopped bit0_n logic_arm ready valid latch_en over_d",
         "+ " + " ".join(bits[1:]) + " vddv vss malrit_logic",
         "",
@@ -60,13 +68,14 @@ def deck(name, wait, vdd, header, netlist):
         f"tran 1n {stop_at:.6g} 0 1n",
     ]
     lines += [f"meas tran level_{bit} find v({bit}) at={stop_at - 1e-9:.6g}" for bit in bits]
+    lines.append(f"meas tran tail_swing pp v(bit0) from={stop_at - QUIET:.6g} to={stop_at:.6g}")
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits
 
 
-def run(name, vdd, header, netlist, folder):
+def run(name, process, vdd, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    text, bits = deck(name, WAITS[name], vdd, header, netlist)
+    text, bits = deck(name, WAITS[name], process, vdd, header, netlist)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
@@ -74,8 +83,11 @@ def run(name, vdd, header, netlist, folder):
         _, status, usage = os.wait4(child.pid, 0)
     if status != 0:
         raise SystemExit(f"error: the {name} run failed, see {log}")
+    CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
     print(f"{name}: done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
-    levels = parse_figures(log.read_text(errors="replace"), [f"level_{bit}" for bit in bits])
+    levels = parse_figures(log.read_text(errors="replace"), [f"level_{bit}" for bit in bits] + ["tail_swing"])
+    if levels["tail_swing"] > vdd / 2:
+        raise SystemExit(f"error: the {name} run still counted {QUIET * 1e9:.0f} ns before its read")
     return code_from_levels([levels[f"level_{bit}"] for bit in bits], vdd)
 
 
@@ -83,10 +95,11 @@ def main():
     process, vdd, header, netlist = corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/hold"))
     with ThreadPoolExecutor(2) as pool:
-        codes = dict(zip(WAITS, pool.map(lambda name: run(name, vdd, header, netlist, folder / name), WAITS)))
+        codes = dict(zip(WAITS, pool.map(lambda name: run(name, process, vdd, header, netlist, folder / name), WAITS)))
     print(f"code_long = {codes['long']}")
     print(f"code_short = {codes['short']}")
     print(f"hold_code_error = {abs(codes['long'] - codes['short'])}")
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -18,6 +18,16 @@ LOGIC = {
     "cosim": ROOT / "build/logic/logic_cosim.inc",
     "transistors": ROOT / "build/logic/malrit_logic.spice",
 }
+# trim code of the macro's cells, held at the default until the trim pins exist
+DEFAULT_TRIM = 147
+
+
+def trim_levels(code):
+    """Supply nets of the 19 trim selects: binary bits 0 to 3, thermometer of bits 4 to 7."""
+    bits = [(code >> bit) & 1 for bit in range(4)] + [int(code >> 4 > unit) for unit in range(15)]
+    return " ".join("vddv" if bit else "vss" for bit in bits)
+
+
 OUTPUTS = [f"code_{bit}" for bit in range(10)] + ["over", "ready", "valid"]
 EDGE = 50e-12
 SOURCE_OHMS = 50
@@ -27,6 +37,9 @@ OUTPUT_LOAD = "5f"
 READ_DELAY = 0.0
 T_START = 80e-9
 PULSE = 0.5e-9
+
+# CPU time of every ngspice run of this bench
+CPU_SECONDS = []
 
 # slowest loop and smallest shrink expected at each process, for run lengths only
 LOOP_MAX = {"tt": 4.6e-9, "ss": 6.6e-9, "ff": 4.0e-9}
@@ -47,7 +60,8 @@ class Case:
     enable: bool = True
     clock: bool = True
     stop_when: str = "valid"
-    stop_after: float = 0.0
+    follow: float = 0.0
+    follow_delay: float = 0.0
 
 
 def corner():
@@ -89,6 +103,7 @@ def deck(case, process, vdd, header, netlist):
     if not logic.exists():
         raise SystemExit(f"error: {logic} is missing; run make logic first")
     threshold = vdd / 2
+    source = "fixed" if case.follow else "src"
     lines = [
         f"* Malrit {case.name} at {process}",
         f".include {header}",
@@ -107,9 +122,9 @@ def deck(case, process, vdd, header, netlist):
         (f"vclk clk_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.6g})"
          if case.clock else "vclk clk_src 0 0"),
         f"rclk clk_src clk {SOURCE_OHMS}",
-        f"vstart start_src 0 pwl({pwl(case.starts, vdd, tstop)})",
+        f"vstart start_{source} 0 pwl({pwl(case.starts, vdd, tstop)})",
         f"rstart start_src start {SOURCE_OHMS}",
-        f"vstop stop_src 0 pwl({pwl(case.stops, vdd, tstop)})",
+        f"vstop stop_{source} 0 pwl({pwl(case.stops, vdd, tstop)})",
         f"rstop stop_src stop {SOURCE_OHMS}",
         "",
         "xdut vdd vss en clk start stop ready valid " + " ".join(OUTPUTS[:10]) + " over malrit",
@@ -117,11 +132,11 @@ def deck(case, process, vdd, header, netlist):
         "* receiver pin loads",
     ]
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
-    if case.stop_after:
-        # monitor that follows valid only after the last start, so the run can end there
-        lines += ["", f"bdone done 0 v = time > {case.stop_after:.6g} ? v(valid) : 0"]
+    counted = case.stop_when == "valid" and case.reads > 1
+    if case.follow or counted:
+        lines += [""] + counters(case)
     saves = ["v(" + name + ")" for name in OUTPUTS] + case.extra_saves
-    if case.stop_after:
+    if counted:
         saves.append("v(done)")
     lines += [
         "",
@@ -129,7 +144,7 @@ def deck(case, process, vdd, header, netlist):
         "set num_threads=1",
         "save " + " ".join(saves),
     ]
-    if case.stop_after:
+    if counted:
         lines.append(f"stop when v(done) > {0.95 * vdd:.4g}")
     elif case.stop_when:
         # end the run once the output is fully high, since the rest is idle clocking
@@ -147,21 +162,78 @@ def deck(case, process, vdd, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def counters(case):
+    """XSPICE flip-flops that count rises of ready and valid.
+
+    The second start of a followed case leaves its delay after ready rises for the
+    second time, and done rises with the last valid that the case reads.
+    """
+    lines = [
+        "* count rises of ready and valid",
+        "aedges [ready valid] [d_ready d_valid] edge_in",
+        "ahigh d_high edge_high",
+        "aready_1 d_high d_ready NULL NULL d_ready_1 NULL edge_flop",
+        "aready_2 d_ready_1 d_ready NULL NULL d_ready_2 NULL edge_flop",
+    ]
+    last = "d_high"
+    for count in range(1, case.reads + 1):
+        lines.append(f"avalid_{count} {last} d_valid NULL NULL d_valid_{count} NULL edge_flop")
+        last = f"d_valid_{count}"
+    lines.append(f"adone [{last}] [done] edge_out")
+
+    if case.follow:
+        # the stop leaves the interval after the start through two equal paths
+        lines += [
+            "",
+            "* second conversion after the re-arm",
+            "await d_ready_2 d_go edge_wait",
+            "astart_late d_go d_start_late edge_pulse",
+            "astart_end d_start_late d_start_end edge_not",
+            "astart [d_go d_start_end] d_start edge_and",
+            "astop_at d_go d_stop_at edge_interval",
+            "astop_late d_stop_at d_stop_late edge_pulse",
+            "astop_end d_stop_late d_stop_end edge_not",
+            "astop [d_stop_at d_stop_end] d_stop edge_and",
+            "afollow [d_start d_stop] [start_follow stop_follow] edge_out",
+            "bstart start_src 0 v = v(start_fixed) + v(start_follow)",
+            "bstop stop_src 0 v = v(stop_fixed) + v(stop_follow)",
+            f".model edge_wait d_buffer rise_delay={max(case.follow_delay, 1e-12):.6g} "
+            f"fall_delay={max(case.follow_delay, 1e-12):.6g}",
+            f".model edge_pulse d_buffer rise_delay={PULSE + EDGE:.6g} fall_delay={PULSE + EDGE:.6g}",
+            f".model edge_interval d_buffer rise_delay={case.follow:.6g} fall_delay={case.follow:.6g}",
+            ".model edge_not d_inverter rise_delay=1p fall_delay=1p",
+            ".model edge_and d_and rise_delay=1p fall_delay=1p",
+        ]
+    lines += [
+        ".model edge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f".model edge_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE:.6g} t_fall={EDGE:.6g}",
+        ".model edge_high d_pullup",
+        ".model edge_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+    ]
+    return lines
+
+
 def run(case, folder):
     """Write and run one deck; return its log text and CPU seconds."""
     process, vdd, header, netlist = corner()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{case.name}.sp"
     path.write_text(deck(case, process, vdd, header, netlist))
-    log = folder / f"{case.name}.log"
+    return spice(case.name, path, folder)
+
+
+def spice(name, path, folder):
+    """Run one written deck in its folder; return its log text and CPU seconds."""
+    log = folder / f"{name}.log"
     with open(log, "w") as out:
         child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                  cwd=folder)
         _, status, usage = os.wait4(child.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS.append(cpu)
     text = log.read_text(errors="replace")
     if status != 0 or "Error" in text and "simulation(s) aborted" in text:
-        raise RuntimeError(f"{case.name}: ngspice failed, see {log}")
+        raise RuntimeError(f"{name}: ngspice failed, see {log}")
     return text, cpu
 
 
@@ -189,5 +261,8 @@ def run_all(cases, jobs):
     with ThreadPoolExecutor(jobs) as pool:
         done = list(pool.map(one, cases))
     print(f"{len(cases)} decks in {time.time() - start:.0f} s wall", flush=True)
-    print(f"cpu_minutes = {sum(cpu for _, _, cpu in done) / 60:.3g}", flush=True)
     return done
+
+
+def report_cpu():
+    print(f"cpu_minutes = {sum(CPU_SECONDS) / 60:.3g}", flush=True)

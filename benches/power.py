@@ -4,12 +4,11 @@
 import os
 import sys
 
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, Case,
-                   conversion, conversion_time, corner, pwl, reads, run_all)
+                   conversion, corner, pwl, reads, report_cpu, run_all, spice)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -24,10 +23,9 @@ LOOP_TT = 4.2e-9
 
 
 def period(name, logic, vdd):
-    """One whole 1 us conversion period with a full-scale input."""
-    case = Case(name, [(T_START, PULSE), (T_START + PERIOD, PULSE)],
-                [(T_START + FULL_SCALE, PULSE), (T_START + PERIOD + FULL_SCALE, PULSE)],
-                stop_at=T_START + PERIOD + 5e-9, logic=logic, stop_when="")
+    """One whole 1 us conversion period with a full-scale input, ending where the next one starts."""
+    case = Case(name, [(T_START, PULSE)], [(T_START + FULL_SCALE, PULSE)],
+                stop_at=T_START + PERIOD, logic=logic, stop_when="")
     case.extra_saves = ["i(vvdd)", "v(xdut.vddv)"]
     case.extra_measures = [
         f"meas tran supply_current avg i(vvdd) from={T_START:.6g} to={T_START + PERIOD:.6g}",
@@ -38,7 +36,7 @@ def period(name, logic, vdd):
 
 def logic_deck(vdd, header, netlist, passes, loop):
     """Pulse latch and logic on kit transistors, with the core's bit 0 from a source."""
-    stop_at = T_START + PERIOD + 5e-9
+    stop_at = T_START + PERIOD
     edges = [(0.0, vdd)]
     for index in range(passes):
         # bit0_n rises on every second pass, as the TSPC's inverted output does
@@ -60,7 +58,7 @@ vgood good_src 0 pwl(0 0 {EN_RISE:.6g} 0 {EN_RISE + EDGE:.6g} {vdd})
 rgood good_src rail_good {SOURCE_OHMS}
 vclk clk_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.6g})
 rclk clk_src clk {SOURCE_OHMS}
-vstart start_src 0 pwl({pwl([(T_START, PULSE), (T_START + PERIOD, PULSE)], vdd, stop_at)})
+vstart start_src 0 pwl({pwl([(T_START, PULSE)], vdd, stop_at)})
 rstart start_src start {SOURCE_OHMS}
 vstop stop_src 0 pwl({pwl([(T_START + FULL_SCALE, PULSE)], vdd, stop_at)})
 rstop stop_src stop {SOURCE_OHMS}
@@ -90,14 +88,9 @@ def run_logic(vdd, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "logic.sp"
     path.write_text(logic_deck(vdd, header, netlist, PASSES_TT, LOOP_TT))
-    log = folder / "logic.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-        _, status, usage = os.wait4(child.pid, 0)
-    if status != 0:
-        raise SystemExit(f"error: the logic power run failed, see {log}")
-    print(f"logic: done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
-    return parse_figures(log.read_text(errors="replace"), ["logic_current"])["logic_current"]
+    text, cpu = spice("logic", path, folder)
+    print(f"logic: done in {cpu:.0f} CPU s", flush=True)
+    return parse_figures(text, ["logic_current"])["logic_current"]
 
 
 
@@ -110,7 +103,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro"))
     with ThreadPoolExecutor(1) as pool:
         logic_run = pool.submit(run_logic, vdd, header, netlist, folder / "logic")
-        done = {case.name: (case, text) for case, text, _ in run_all(cases, 3)}
+        done = {case.name: (case, text) for case, text, _ in run_all(cases, int(os.environ.get("MALRIT_JOBS", "3")))}
         logic_current = logic_run.result()
 
     codes = {name: reads(case, text, vdd)[0][0] for name, (case, text) in done.items()}
@@ -127,6 +120,7 @@ def main():
     print(f"logic_mw = {logic:.4g}")
     print(f"power_mw = {analog + logic:.4g}")
     print(f"rail_drop_pct = {100 * (vdd - macro['rail_lowest']) / vdd:.4g}")
+    report_cpu()
 
 
 if __name__ == "__main__":

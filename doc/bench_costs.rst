@@ -1,0 +1,82 @@
+Bench costs
+===========
+
+The whole-macro benches (convert, sequence, rate, power and hold) simulate the macro on transistors with the logic co-simulated in Icarus and a 20 ps step bound. A whole ``signoff run`` must stay within 150 CPU-minutes of simulation, summed over the rusage of every ngspice run, so that CI ends within 120 minutes on a 2-core machine. This page gives what each bench costs and how its cost was cut without changing what its rows prove.
+
+Where the time goes
+-------------------
+
+The cost of a conversion grows with its pass count. At tt the convert decks cost about 2.5 CPU-s a pass and about 40 CPU-s a deck besides, and at ss_cold about 4.8 CPU-s a pass and 75 CPU-s a deck. Idle time is not free. A deck with en rising and no start cost 27 CPU-s for 80 ns and 71 CPU-s for 160 ns at tt, and the 464 ns between the two conversions of the old rate deck cost about 380 CPU-s at ss_cold. The transient step is not a lever, because a coarser step moved the code and was not faster.
+
+How the benches keep their cost down
+------------------------------------
+
+You should follow these rules when you add a case to a whole-macro bench:
+
+- A case that proves only a logic sequence uses a 0.5 ns input. Its code is compared with a plain conversion of the same input, so the interval itself does not matter.
+- Every run ends by a count or level condition once its last figure is known. A case that reads one conversion stops when ``valid`` is high. A case that reads more stops at the last rise of ``valid``, which XSPICE flip-flops count (``counters`` in ``benches/macro.py``).
+- A second conversion that must follow the first as closely as the macro allows is started from the rises of ``ready``, not at a fixed time (``Case.follow`` and ``Case.follow_delay``).
+- A figure that one conversion already gives needs no deck of its own. The odd-count figure of convert is taken from the conversions that end on an odd count, and the bench runs its odd-count input only if none does. If that input then gives an even code, the bench fails.
+- Every bench prints ``cpu_minutes`` over all of its ngspice runs, including the logic run of power and both runs of hold.
+
+Changes and comparisons
+-----------------------
+
+Each change was compared with the old deck at the corner where the bench runs in CI, on the ring of the first cut, before the ring was resized and trimmed. A change was adopted only where its codes, and the figures derived from them, agree with the old deck's within 0.5 LSB. CPU is the sum of rusage over the bench's decks, in CPU-seconds. Codes are listed in deck order.
+
+========  =======  ====================================================  ======  =====  ==============================  ==============================  ========
+Bench     Corner   Change                                                Before  After  Codes before                    Codes after                     Adopted
+========  =======  ====================================================  ======  =====  ==============================  ==============================  ========
+convert   tt       odd-count figure from the conversions, extra deck     1535    1535   31 40 58 76 85 158, odd 67      31 40 58 76 85 158, odd 67      yes
+                   only if none ends on an odd count
+sequence  tt       0.5 ns input for 0.9 ns, late stop case 90 ns         973     542    58 58 58, 1 and 58, 58          22 22 22, 1 and 22, 22          yes
+                   shorter and ended at its second valid, inputs held
+                   250 ns for 500 ns
+rate      ss_cold  second start 44 ps after ready, not at the next       1620    1217   16 46, 85 85                    16 46, 85 83                    no
+                   1 us slot
+rate      ss_cold  second start one clock (5 ns) after ready             1620    1277   16 46, 85 85                    16 46, 85 85                    yes
+rate      ss_cold  second start 20 ns after ready                        1620    1351   16 46, 85 85                    16 46, 85 85                    no
+power     tt       run ends at the end of the period, no second start    1497    1549   158, 31 85                      158, 31 85                      yes
+hold      ff_hot   0.5 ns input for 0.9 ns, read at a bound from the     258     146    64 64                           26 26                           yes
+                   slowest loop for 600 ns
+========  =======  ====================================================  ======  =====  ==============================  ==============================  ========
+
+Every figure that the rows judge came out the same before and after an adopted change:
+
+- convert at tt gave ``error_lsb`` 0, ``full_scale_error_lsb`` 1, ``odd_count_error_lsb`` 0 and ``min_code_step`` 9. None of the conversions at tt ends on an odd count, so the odd-count input still runs there and nothing is saved at that corner.
+- sequence at tt gave 0 for every code error, flag error and false start.
+- rate at ss_cold gave 1.864 MS/s and ``code_error_lsb`` 1 with the second start 5 ns after ready.
+- power at tt gave 0.3022 mW, of which 0.1211 mW logic, and ``code_error_lsb`` 1. The 5 ns that the change saves are within the spread of the CPU times on the shared machine.
+- hold at ff_hot gave ``hold_code_error`` 0.
+
+A start 44 ps after ``ready`` rose gave 83 for the second full-scale conversion at ss_cold, 2 codes below the first, and a ``code_error_lsb`` of 3, which fails the ``rate_code`` row. A start 5 ns or 20 ns after ``ready`` gave 85. Note that ``ready`` therefore rises before the macro can convert a full-scale input at full accuracy at ss_cold. The rate bench waits one clock, and the rate figure is still taken at the rise of ``ready``.
+
+Cost in CI
+----------
+
+==========  =======  ==============  ==============
+Bench       Corner   CPU-min before  CPU-min after
+==========  =======  ==============  ==============
+convert     tt       25.6            25.6
+convert     ss_cold  not measured    not measured
+convert     ff_hot   not measured    not measured
+sequence    tt       16.2            9.0
+rate        ss_cold  27.0            21.3
+power       tt       25.0            25.8
+hold        ff_hot   4.3             2.4
+==========  =======  ==============  ==============
+
+At ss_cold and ff_hot the convert decks are unchanged, and one deck is saved at a corner where a conversion ends on an odd count. The CI run that recorded the README's figures gave 77 CPU-minutes for convert over the three corners. Together the whole-macro benches come to about 136 CPU-minutes, well above the 90 CPU-minutes that the trim searches, the extracted core and the model leave for them.
+
+How the runs were made
+----------------------
+
+Every run in the tables was made outside CI with ``signoff sim signoff/malrit.toml BENCH --corner CORNER --samples 0`` on the schematic with estimated wire loads, from two copies of commit ccb1e43 that differed only in the bench files. The rate variants with a delay were run as the back-to-back deck alone, written by the new ``benches/rate.py`` and identical to its deck, and their references are those of the run with the 44 ps start. The convert decks of the new bench are identical to the old ones, so its figures at tt were taken from the logs of the old run. Every run used one ngspice thread, with at most four runs at once on a machine shared with other work, so CPU times can differ by about 5% between equal decks.
+
+The following was not compared:
+
+- convert at ss_cold and ff_hot, so it is not known whether a conversion ends on an odd count there
+- the mismatch seeds, the extracted core and the supply ends
+- hold, sequence, rate and power at any corner other than their CI corner
+- an earlier first start in every deck (80 ns now, while ``ready`` rises about 27 ns after time zero), which would save about 15 CPU-s a deck at tt
+- shorter references for rate and power, because the ``rate_code`` and ``power_code`` rows judge the codes against the line of the 0.6 and 1.2 ns references, and a shorter base would magnify the quantisation of the reference codes at 2 ns beyond the 1.5 LSB limit
