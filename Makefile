@@ -11,9 +11,19 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables test signoff demo blocks clean
+.PHONY: all setup logic tables core test signoff demo blocks clean
 
-all: logic tables
+all: logic tables core
+
+# The core as one schematic, for its own configuration
+CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/tspc_tff.spice \
+	cells/ring.spice cells/core.spice
+
+core: build/core/core.spice
+
+build/core/core.spice: $(CORE_CELLS)
+	mkdir -p build/core
+	{ echo '* Ring core, joined from cells/ by make'; for cell in $^; do echo; cat $$cell; done; } > $@
 
 # Python packages that the scripts and tests import
 setup:
@@ -77,6 +87,7 @@ test: setup
 # Whole sign-off run
 signoff: logic
 	signoff run signoff/malrit.toml
+	signoff run signoff/core.toml
 
 # Three conversions at typical, codes printed
 demo: setup logic

@@ -1,26 +1,47 @@
-* Supply bench: shrink per pass at the two supply ends
+* Supply bench: shrink per pass at both supply ends, with the code found at nominal held
 .include $ROOT/cells/ring.spice
 .include $ROOT/cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 .param vsup={vdd}
+.param code=0
 vvdd vddv 0 {vsup}
+vvss vss 0 0
 
 * supply ends, read back by the control block
 vlow supply_low 0 {vdd_min}
 vhigh supply_high 0 {vdd_max}
-vvss vss 0 0
-
-* clear, release and a 1 ns pulse, each through 50 ohm with 50 ps edges
+* clear, release and a 1.6 ns pulse, each through 50 ohm with 50 ps edges
 vclear clear_src 0 pwl(0 0 5n 0 5.05n {vsup})
 rclear clear_src clear_n 50
 vfired fired_src 0 pwl(0 0 8n 0 8.05n {vsup})
 rfired fired_src fired 50
-vpulse pulse_src 0 pwl(0 {vsup} 10n {vsup} 10.05n 0 11.05n 0 11.1n {vsup})
+vpulse pulse_src 0 pwl(0 {vsup} 10n {vsup} 10.05n 0 11.65n 0 11.7n {vsup})
 rpulse pulse_src pulse_n 50
 
-xcore pulse_n clear_n fired bit0 bit0_n vddv vss core
+* trim word, binary bits 0 to 3 and the thermometer of bits 4 to 7, as the control decodes it
+vsel0 sel_0 0 {vsup*(floor(code/1)-2*floor(code/2))}
+vsel1 sel_1 0 {vsup*(floor(code/2)-2*floor(code/4))}
+vsel2 sel_2 0 {vsup*(floor(code/4)-2*floor(code/8))}
+vsel3 sel_3 0 {vsup*(floor(code/8)-2*floor(code/16))}
+vsel4 sel_4 0 {code >= 16 ? vsup : 0}
+vsel5 sel_5 0 {code >= 32 ? vsup : 0}
+vsel6 sel_6 0 {code >= 48 ? vsup : 0}
+vsel7 sel_7 0 {code >= 64 ? vsup : 0}
+vsel8 sel_8 0 {code >= 80 ? vsup : 0}
+vsel9 sel_9 0 {code >= 96 ? vsup : 0}
+vsel10 sel_10 0 {code >= 112 ? vsup : 0}
+vsel11 sel_11 0 {code >= 128 ? vsup : 0}
+vsel12 sel_12 0 {code >= 144 ? vsup : 0}
+vsel13 sel_13 0 {code >= 160 ? vsup : 0}
+vsel14 sel_14 0 {code >= 176 ? vsup : 0}
+vsel15 sel_15 0 {code >= 192 ? vsup : 0}
+vsel16 sel_16 0 {code >= 208 ? vsup : 0}
+vsel17 sel_17 0 {code >= 224 ? vsup : 0}
+vsel18 sel_18 0 {code >= 240 ? vsup : 0}
+
+xcore pulse_n clear_n fired bit0 bit0_n sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss core
 
 * counter and output latch inputs that the core drives in the macro
 xload0 bit0_load bit0 vddv vss sg13g2_inv_1
@@ -29,48 +50,101 @@ xload1 bit0_n_load bit0_n vddv vss sg13g2_inv_1
 .control
 set num_threads=1
 save v(xcore.xring.n16) v(vddv) v(supply_low) v(supply_high)
+* trim search: r at both extreme codes, the code for 14 ps between them, then that code
+alterparam code = 0
+reset
+tran 20p 70n 0 20p
+let th = v(vddv)[0] / 2
+meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
+let r_low = (width_a - width_b) / 6 * 1e12
+let loop_low = (arrival_b - arrival_a) / 6 * 1e9
+set r_low_s = "$&r_low"
+set loop_low_s = "$&loop_low"
 
-* shrink at nominal supply
-tran 20p 95n 0 20p
+alterparam code = 255
+reset
+tran 20p 70n 0 20p
+let th = v(vddv)[0] / 2
+meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
+let r_high = (width_a - width_b) / 6 * 1e12
+let loop_high = (arrival_b - arrival_a) / 6 * 1e9
+set r_high_s = "$&r_high"
+set loop_high_s = "$&loop_high"
+
+let r_low = $r_low_s
+let r_high = $r_high_s
+let found = floor(255 * (14 - r_low) / (r_high - r_low) + 0.5)
+if found < 0
+  let found = 0
+end
+if found > 255
+  let found = 255
+end
+set found_s = "$&found"
+alterparam code = $found_s
+reset
+tran 20p 70n 0 20p
+let th = v(vddv)[0] / 2
+meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
+let r_found = (width_a - width_b) / 6 * 1e12
+let loop_found = (arrival_b - arrival_a) / 6 * 1e9
+set r_found_s = "$&r_found"
+set loop_found_s = "$&loop_found"
+
+
 let low = v(supply_low)[0]
 let high = v(supply_high)[0]
 set low_volts = "$&low"
 set high_volts = "$&high"
-let th = v(vddv)[0] / 2
-meas tran nominal_2 trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran nominal_12 trig v(xcore.xring.n16) val=$&th rise=12 targ v(xcore.xring.n16) val=$&th fall=12
-let r_nominal = (nominal_2 - nominal_12) / 10
-set r_nominal_s = "$&r_nominal"
 
-* shrink at the low end
+* the found code held at the low end
 alterparam vsup = $low_volts
+alterparam code = $found_s
 reset
-tran 20p 110n 0 20p
+tran 20p 80n 0 20p
 let th = v(vddv)[0] / 2
-meas tran low_2 trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran low_12 trig v(xcore.xring.n16) val=$&th rise=12 targ v(xcore.xring.n16) val=$&th fall=12
-let r_low = (low_2 - low_12) / 10
-set r_low_s = "$&r_low"
+meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
+let r_supply_low = (width_a - width_b) / 6 * 1e12
+let loop_supply_low = (arrival_b - arrival_a) / 6 * 1e9
+set r_supply_low_s = "$&r_supply_low"
+set loop_supply_low_s = "$&loop_supply_low"
 
-* shrink at the high end
+* and at the high end
 alterparam vsup = $high_volts
+alterparam code = $found_s
 reset
-tran 20p 95n 0 20p
+tran 20p 70n 0 20p
 let th = v(vddv)[0] / 2
-meas tran high_2 trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran high_12 trig v(xcore.xring.n16) val=$&th rise=12 targ v(xcore.xring.n16) val=$&th fall=12
-let r_high = (high_2 - high_12) / 10
-set r_high_s = "$&r_high"
+meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
+let r_supply_high = (width_a - width_b) / 6 * 1e12
+let loop_supply_high = (arrival_b - arrival_a) / 6 * 1e9
+set r_supply_high_s = "$&r_supply_high"
+set loop_supply_high_s = "$&loop_supply_high"
 
-* earlier plots' vectors are out of scope, so the values come back from variables
-let r_low = $r_low_s
-let r_nominal = $r_nominal_s
-let r_high = $r_high_s
-let resolution_low_ps = r_low * 1e12
-let resolution_nominal_ps = r_nominal * 1e12
-let resolution_high_ps = r_high * 1e12
+let r_low = $r_supply_low_s
+let r_nominal = $r_found_s
+let r_high = $r_supply_high_s
+let held_code = $found_s
+let resolution_low_ps = r_low
+let resolution_nominal_ps = r_nominal
+let resolution_high_ps = r_high
 let resolution_change_pct = 100 * abs(r_low - r_high) / r_nominal
-print resolution_low_ps resolution_nominal_ps resolution_high_ps resolution_change_pct
+print held_code resolution_low_ps resolution_nominal_ps resolution_high_ps resolution_change_pct
 rusage time
 .endc
 .end

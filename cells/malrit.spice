@@ -10,7 +10,9 @@ xheader vdd vss en vddv rail_good power_header
 xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch
 
 * ring, shrink gates and first counter stage; arm doubles as the ring clear
-xcore pulse_n arm fired bit0 bit0_n vddv vss core
+* The trim stands at the default code 147 (about 14 ps at tt on the nominal die) until the
+* control gets its trim latch and the macro its trim pins.
+xcore pulse_n arm fired bit0 bit0_n vddv vddv vss vss vddv vddv vddv vddv vddv vddv vddv vddv vddv vss vss vss vss vss vss vddv vss core
 
 * control and counter, kit standard cells
 xlogic clk rail_good fired stopped bit0_n arm ready_d valid_d latch_en over_d

@@ -142,3 +142,73 @@ Second review
      - Every corner converts a 2 ns input, and ``rate`` and ``power`` check their codes
        against their own two-point calibration.
      - Rows ``full_scale_code``, ``rate_code`` and ``power_code`` (exist).
+
+Review of the first cut and of the trim
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Mismatch gave a random shrink of about 12.5 ps rms against about 11 ps, and one of 12
+       seeds stretched the pulse.
+     - high
+     - The ring devices are twice as wide, and each die is trimmed. Every seed finds its own
+       code.
+     - Row ``seed_window`` on the 12 seeds of ``ring`` after their search (exists). The
+       worst-seed conversion through the whole macro is *pending*.
+   * - F2
+     - No inverter ratio met the corner spread and the supply row together.
+     - high
+     - The trim absorbs the corner spread. Its loads act nearly alike at both supply ends.
+     - Row ``resolution`` at every corner and both temperature ends after the search, row
+       ``supply_sensitivity`` at the held code (exist).
+   * - F3
+     - The inverter's sizing reason did not hold.
+     - medium
+     - ``ring_inv`` states the reasons that the ring and supply benches show.
+     - Reading the cell against the ring bench.
+   * - F4
+     - The logic run of power assumed its pass count.
+     - low
+     - Not changed yet.
+     - *pending*
+   * - F5
+     - The hold bench judged static nodes only.
+     - low
+     - The hold bench now fails when bit 0 still moves before the read.
+     - Row ``armed_hold`` (exists).
+   * - T1
+     - Six bits could not give range and step together.
+     - high
+     - Eight bits, binary in bits 0 to 3 and a thermometer of 15 units in bits 4 to 7.
+     - Rows ``trim_range_low``, ``trim_range_high`` and ``trim_step``, and the loop rows at
+       codes 0 and 255 (exist). The largest carry step is *pending*.
+   * - T2
+     - A full search at every point broke the CPU budget.
+     - high
+     - The ring bench runs r at codes 0 and 255, the code for 14 ps by interpolation, and
+       that code.
+     - The CPU that CI prints. The budget is *pending*.
+   * - T3
+     - A stretching die defeated a search on solved r.
+     - high
+     - ``search_trim`` decides each step from codes and flags.
+     - ``tests/test_trim_search.py`` (exists).
+   * - T4
+     - A held code drifted out of the window at ff.
+     - medium
+     - ``needs_search`` flags a resolution outside 9 to 19 ps.
+     - Guard-band tests (exist). Rows ``held_code_low_supply`` and ``held_code_high_supply``
+       at tt (exist). The held code over temperature is *pending*.
+   * - T5
+     - A trim change could reach a circulating pulse.
+     - medium
+     - The trim latch in the control is not built yet. The macro holds a fixed code.
+     - *pending*

@@ -71,3 +71,24 @@ The first rate bench simulated a fixed 2.4 us, since its run length came from a 
 estimate of the conversion time. The idle clocking after the second conversion cost as much
 as the conversions, and the run passed 45 minutes on a loaded machine. Runs with more than
 one conversion now end through a monitor source that follows ``valid`` after the last start.
+
+Trim loads driven by minimum inverters
+--------------------------------------
+
+The first trim unit drove the source and drain of its two loads from minimum inverters. The
+trim range at tt came out twice the planned one, and the shrink at a fixed code changed 31% from
+1.08 to 1.32 V, against 9% for the same loads tied to the rails. Each ring edge pushed the
+channel charge of a load into its control node, and the weak driver let that node follow the
+edge, so the load depended on the driver's strength and so on the supply. Each driver now scales
+with its load (an NMOS of 0.6 times and a PMOS of 1.2 times the load's width), and the supply
+bench gives 11.9% at the code found at 1.2 V.
+
+Shrink set by NAND width alone
+------------------------------
+
+Sized as a trim, the NAND widths could not reach the range that mismatch needs. The shrink grew
+as about 17 ps times ln(βA/βB) at tt, so a range of about ±45 ps would have needed a width ratio
+of 0.1 to 100. Loads switched between neighbouring nodes of opposite polarity give about 7 ps a
+pair at tt for 1 µm of NMOS, scale only 0.7 to 1.5 times over the corners against 0.6 to 2.1 for
+the NAND shrink, and hold the loop delay at every code. The NANDs keep a small inhomogeneity
+(βA = 1.17, βB = 0.855) that centres the range, and the trim units set the rest.

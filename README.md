@@ -55,7 +55,22 @@ not met or not built yet.
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
+The ring was resized and trimmed after the CI run that the table below comes from. The ring
+rows of the trimmed ring, from `signoff sim` runs of the `ring` and `supply` benches on the
+schematic at every corner while it was designed, are:
+
+| Row | Limit | Result (bench, corner) |
+|---|---|---|
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.87 to 14.07 ps (ring, tt, ss_cold) |
+| Trim range, r at code 0 and 255 | at most -20 ps and at least 47 ps | -51.3 and 58.8 ps at tt -40 C, -77.4 and 97.4 ps at ss_cold 85 C (ring) |
+| Mean trim step | at most 2 ps | 0.43 ps at tt -40 C to 0.69 ps at ss_cold 85 C (ring) |
+| Change in resolution from 1.08 to 1.32 V at the code found at 1.2 V | at most 30% | 11.9%, 15.1 and 13.4 ps (supply, tt) |
+| Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 3.66 to 4.34 ns at tt, 5.33 to 6.08 ns at ss_cold (ring) |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.4 to 15.1 ps, sigma over mean 5.2%, untrimmed sigma 12.9 ps (ring, seeds run at ss_cold) |
+
+The whole `.ci/run` of the commit that carries this change prints the figures of every corner.
+
+The figures below come from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
 read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
 from the schematic with estimated wire loads, because the core is not drawn yet. The last
 line of that run is `SIGNOFF OPEN`: what is missed or not built stands in `signoff/pending`.
@@ -109,6 +124,19 @@ it closes, and one clock later the ring is cleared for two clocks and the macro 
 again. Each arming takes exactly one pulse. A stop that comes while the macro is idle, and
 an input that is still high when the macro re-arms, are ignored.
 
+The shrink is trimmed on each die. Nineteen trim units, spread over pairs of neighbouring ring
+nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
+the loop delay stays the same at every code. The units follow an 8-bit code, binary in bits 0 to
+3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more shrink. The
+control's trim latch and the macro's `trim[7:0]` pins are not built yet, so the macro's cells
+hold the default code 147, which gives about 14 ps at tt on the nominal die. You find a die's
+code with `search_trim` in `malrit/calibration.py`, which converts both references at 9 trim
+codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when no
+code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
+write the returned code before you use the macro. Search again when your routine calibration
+gives a resolution outside 9 to 19 ps (`needs_search`), because a code found at one
+temperature can drift out of the window at the other.
+
 ## Benches
 
 Each bench prints its figures as `name = value` and its CPU time. Decks feed every input
@@ -116,15 +144,15 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 | Bench | Circuit | Figures | Corners | CPU |
 |---|---|---|---|---|
-| ring | core, 1 ns pulse | resolution_ps (mean shrink over passes 2 to 12), loop_ns | every corner at -40 and 85 C, 12 seeds at tt | 19 CPU-min (18 runs) |
-| supply | core at 1.08, 1.2 and 1.32 V | resolution_change_pct | tt | 1.2 CPU-min |
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, resolution_untrimmed_ps, loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 3 runs a deck, 18 decks; about 100 s a deck on a loaded machine, wall time |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 1.2 CPU-min |
 | convert | whole macro, 0.6, 0.7, 0.9, 1.1, 1.2 and 2 ns, one odd-count input | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner | 175 CPU-min (3 corners, 7 decks each) |
-| sequence | whole macro, start or stop held long, a late stop, inputs held high for 500 ns | code errors against a plain 0.9 ns conversion, false starts | tt | 40 CPU-min (5 decks) |
-| rate | whole macro, two 2 ns conversions 1 us apart, and the two references | rate_msps, code_error_lsb | ss_cold | 53 CPU-min (3 decks) |
+| sequence | whole macro, start or stop held long, a late stop, inputs held high for 250 ns | code errors against a plain 0.5 ns conversion, false starts | tt | 9.0 CPU-min (5 decks, first-cut ring) |
+| rate | whole macro, two 2 ns conversions, the second one clock after `ready`, and the two references | rate_msps, code_error_lsb | ss_cold | 21.3 CPU-min (3 decks, first-cut ring) |
 | power | whole macro over one 1 us period with a 2 ns input, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 54 CPU-min (4 decks) |
 | wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 14 CPU-min (3 runs) |
 | leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.2 CPU-min |
-| hold | pulse latch, core and counter, 20 us and 20 ns in ARMED | hold_code_error | ff_hot | 9.3 CPU-min (2 decks) |
+| hold | pulse latch, core and counter, 20 us and 20 ns in ARMED, 0.5 ns input | hold_code_error | ff_hot | 5.9 CPU-min (2 decks, trimmed ring, loaded machine) |
 | logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | under 1 s |
 
 The logic of convert, sequence, rate and the macro run of power runs in Icarus through
