@@ -61,14 +61,14 @@ schematic at every corner while it was designed, are:
 
 | Row | Limit | Result (bench, corner) |
 |---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.87 to 14.07 ps (ring, tt, ss_cold) |
-| Trim range, r at code 0 and 255 | at most -20 ps and at least 47 ps | -51.3 and 58.8 ps at tt -40 C, -77.4 and 97.4 ps at ss_cold 85 C (ring) |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.87 to 14.53 ps (ring, tt, ss_cold, ff_hot) |
+| Trim range, r at code 0 and 255 | 7 ps less and 21 ps more than 3.5 sigma of the corner's untrimmed seeds: tt (8.74 ps) -23.6 and 51.6 ps, ss_cold (12.9 ps) -38.2 and 66.2 ps, ff_hot (7.14 ps) -18.0 and 46.0 ps | -51.3 and 58.8 ps at tt -40 C, -62.1 and 77.4 ps at ss_cold -40 C, -45.1 and 51.0 ps at ff_hot -40 C (ring) |
 | Mean trim step | at most 2 ps | 0.43 ps at tt -40 C to 0.69 ps at ss_cold 85 C (ring) |
 | Change in resolution from 1.08 to 1.32 V at the code found at 1.2 V | at most 30% | 11.9%, 15.1 and 13.4 ps (supply, tt) |
-| Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 3.66 to 4.34 ns at tt, 5.33 to 6.08 ns at ss_cold (ring) |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.4 to 15.1 ps, sigma over mean 5.2%, untrimmed sigma 12.9 ps (ring, seeds run at ss_cold) |
+| Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 2.75 ns at ff_hot -40 C to 6.08 ns at ss_cold 85 C (ring) |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.4 to 14.7 ps at tt, sigma over mean 5.0% against the 5% stretch row, untrimmed 3.6 to 31.9 ps with sigma 8.74 ps (ring, tt) |
 
-The whole `.ci/run` of the commit that carries this change prints the figures of every corner.
+The seeds were also run at ss_cold and ff_hot by `signoff sim`, which sets the untrimmed sigma of each corner's trim range row; CI runs them at tt only. At the default code, convert at tt gave codes 26, 34, 48, 62, 69 and 127 for 0.6 to 2 ns, an error of 0.83 LSB and a calibrated 13.95 ps, and power at tt gave 0.408 mW (0.287 analog, 0.121 logic). These runs were made on a loaded machine, so their CPU times (51 and 53 CPU-minutes) run high. The whole `.ci/run` of the commit that carries this change prints the figures of every corner.
 
 The figures below come from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
 read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
