@@ -188,7 +188,7 @@ Review of the first cut and of the trim
      - Six bits could not give range and step together.
      - high
      - Eight bits, binary in bits 0 to 3 and a thermometer of 15 units in bits 4 to 7.
-     - Rows ``trim_range_low``, ``trim_range_high`` and ``trim_step``, and the loop rows at
+     - Rows ``trim_range_low_*``, ``trim_range_high_*`` (one each a corner) and ``trim_step``, and the loop rows at
        codes 0 and 255 (exist). The largest carry step is *pending*.
    * - T2
      - A full search at every point broke the CPU budget.
