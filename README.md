@@ -68,7 +68,7 @@ schematic at every corner while it was designed, are:
 | Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 2.75 ns at ff_hot -40 C to 6.08 ns at ss_cold 85 C (ring) |
 | 12 mismatch seeds after their own search | 7 to 21 ps each | 12.4 to 14.7 ps at tt, sigma over mean 5.0% against the 5% stretch row, untrimmed 3.6 to 31.9 ps with sigma 8.74 ps (ring, tt) |
 
-The seeds were also run at ss_cold and ff_hot by `signoff sim`, which sets the untrimmed sigma of each corner's trim range row; CI runs them at tt only. At the default code, convert at tt gave codes 26, 34, 48, 62, 69 and 127 for 0.6 to 2 ns, an error of 0.83 LSB and a calibrated 13.95 ps, and power at tt gave 0.408 mW (0.287 analog, 0.121 logic). These runs were made on a loaded machine, so their CPU times (51 and 53 CPU-minutes) run high. The whole `.ci/run` of the commit that carries this change prints the figures of every corner.
+The seeds were also run at ss_cold and ff_hot by `signoff sim`, which sets the untrimmed sigma of each corner's trim range row; CI runs them at tt only. At the default code, convert at tt gave codes 26, 34, 48, 62, 69 and 127 for 0.6 to 2 ns, an error of 0.83 LSB and a calibrated 13.95 ps, and power at tt gave 0.408 mW (0.287 analog, 0.121 logic). These runs were made on a loaded machine, so their CPU times (51 and 53 CPU-minutes) run high. The `.ci/run` of commit 168473f on a fresh clone ended `SIGNOFF OPEN` for both configurations, with only the pending rows failing. It gave these rows at every corner: single-shot error 0.83, 0.33 and 0.5 LSB (convert at tt, ss_cold and ff_hot, calibrated r 13.95, 18.75 and 15.38 ps at the default code), 1.81 MS/s (rate, ss_cold), 0.408 mW (power, tt), wake-up 19.3 to 24.6 ns, 214 nA in power-down (leak, ff_hot). It took 268 CPU-minutes, over the budget of 150, which stays pending.
 
 The figures below come from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
 read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
