@@ -2,12 +2,11 @@
 """Hold bench"""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from macro import CPU_SECONDS, DEFAULT_TRIM, EDGE, LOGIC, LOOP_MAX, ROOT, SHRINK_MIN, SOURCE_OHMS, STDCELL, corner, report_cpu, trim_levels
+from macro import DEFAULT_TRIM, EDGE, LOGIC, LOOP_MAX, ROOT, SHRINK_MIN, SOURCE_OHMS, STDCELL, corner, report_cpu, spice, trim_levels
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import code_from_levels, parse_figures  # noqa: E402
@@ -76,16 +75,11 @@ def deck(name, wait, process, vdd, header, netlist):
 def run(name, process, vdd, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     text, bits = deck(name, WAITS[name], process, vdd, header, netlist)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-        _, status, usage = os.wait4(child.pid, 0)
-    if status != 0:
-        raise SystemExit(f"error: the {name} run failed, see {log}")
-    CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
-    print(f"{name}: done in {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
-    levels = parse_figures(log.read_text(errors="replace"), [f"level_{bit}" for bit in bits] + ["tail_swing"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log_text, cpu = spice(name, path, folder)
+    print(f"{name}: done in {cpu:.0f} CPU s", flush=True)
+    levels = parse_figures(log_text, [f"level_{bit}" for bit in bits] + ["tail_swing"])
     if levels["tail_swing"] > vdd / 2:
         raise SystemExit(f"error: the {name} run still counted {QUIET * 1e9:.0f} ns before its read")
     return code_from_levels([levels[f"level_{bit}"] for bit in bits], vdd)
