@@ -4,7 +4,8 @@
 import os
 import sys
 
-from macro import PULSE, ROOT, T_START, Case, conversion, conversion_time, corner, reads, report_cpu, run_all
+from macro import (PULSE, ROOT, T_START, Case, conversion, conversion_time, corner, find_trim, reads, report_cpu,
+                   run_all)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import code_steps, error_lsb, solve  # noqa: E402
@@ -12,9 +13,12 @@ from malrit.measure import parse_figures  # noqa: E402
 
 # valid of the previous conversion falls within three clocks of the next start
 VALID_FALL = 30e-9
-INTERVALS = [0.6e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.2e-9, 2.0e-9]
+INTERVALS = [0.6e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.2e-9]
 REFERENCES = [0.6e-9, 1.2e-9]
 CHECKED = [0.7e-9, 0.9e-9, 1.1e-9]
+# The power run converts full scale at tt and the rate run at ss, each against its own
+# calibration, so this bench adds the full-scale input at ff only.
+FULL_SCALE = {"ff": 2.0e-9}
 # an input that ends mid-way in an odd count at each process, from this bench's own line
 ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
@@ -25,8 +29,12 @@ SECOND_START = 160e-9
 HELD = 250e-9
 
 
+def intervals(process):
+    return INTERVALS + ([FULL_SCALE[process]] if process in FULL_SCALE else [])
+
+
 def main_cases(process):
-    return [conversion(f"t{round(t * 1e12)}ps", t, process) for t in INTERVALS]
+    return [conversion(f"t{round(t * 1e12)}ps", t, process) for t in intervals(process)]
 
 
 def odd_case(process):
@@ -50,7 +58,7 @@ def sequence_cases(process, vdd):
                 stop_at=T_START + interval + HELD + VALID_FALL, stop_when="")
     held.extra_measures = [
         f"meas tran rearmed when v(ready)={threshold} rise=2",
-        f"meas tran valid_low min v(valid) from=$&at_1 to={held.stop_at - 1e-9:.6g}",
+        f"meas tran valid_low min v(valid) from=$&valid_1 to={held.stop_at - 1e-9:.6g}",
     ]
     return [
         conversion("plain", interval, process),
@@ -67,13 +75,14 @@ def sequence_cases(process, vdd):
     ]
 
 
-def odd_count(process, vdd, codes, overs):
+def odd_count(process, vdd, codes, overs, trim):
     """Conversions that end on an odd count, with one extra deck if none of the others does."""
-    odd = [(value, t) for value, t in zip(codes, INTERVALS) if value % 2 and t not in REFERENCES]
+    odd = [(value, t) for value, t in zip(codes, intervals(process)) if value % 2 and t not in REFERENCES]
     if odd:
         return odd, overs
     print("no conversion ended on an odd count; running the odd-count input", flush=True)
     case = odd_case(process)
+    case.trim = trim
     (_, text, _), = run_all([case], 1)
     odd_code, over = reads(case, text, vdd)[0]
     print(f"code_odd = {odd_code}")
@@ -83,25 +92,30 @@ def odd_count(process, vdd, codes, overs):
 
 
 def convert(process, vdd, jobs):
-    done = run_all(main_cases(process), jobs)
+    trim = find_trim()
+    cases = main_cases(process)
+    for case in cases:
+        case.trim = trim
+    done = run_all(cases, jobs)
     codes, overs = [], 0
     for case, text, _ in done:
         value, over = reads(case, text, vdd)[0]
         codes.append(value)
         overs += over
         print(f"code_{case.name} = {value}")
-    odd, overs = odd_count(process, vdd, codes, overs)
+    odd, overs = odd_count(process, vdd, codes, overs, trim)
 
     calibration = solve(codes[INTERVALS.index(REFERENCES[0])], codes[INTERVALS.index(REFERENCES[1])])
     checked = [codes[INTERVALS.index(t)] for t in CHECKED]
     worst, _ = error_lsb(calibration, checked, CHECKED)
-    full_scale, _ = error_lsb(calibration, [codes[5]], [INTERVALS[5]])
     worst_odd, _ = error_lsb(calibration, [c for c, _ in odd], [t for _, t in odd])
+    if process in FULL_SCALE:
+        full_scale, _ = error_lsb(calibration, [codes[len(INTERVALS)]], [FULL_SCALE[process]])
+        print(f"full_scale_error_lsb = {full_scale:.4g}")
 
     print(f"odd_count_inputs_ns = {' '.join(f'{t * 1e9:.3g}' for _, t in odd)}")
     print(f"min_code_step = {min(code_steps(codes))}")
     print(f"error_lsb = {worst:.4g}")
-    print(f"full_scale_error_lsb = {full_scale:.4g}")
     print(f"odd_count_error_lsb = {worst_odd:.4g}")
     print(f"over_flags = {overs}")
     print(f"calibrated_resolution_ps = {calibration.resolution_s * 1e12:.4g}")

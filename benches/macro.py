@@ -34,8 +34,8 @@ SOURCE_OHMS = 50
 CLOCK_PERIOD = 5e-9
 EN_RISE = 2e-9
 OUTPUT_LOAD = "5f"
-READ_DELAY = 0.0
-T_START = 80e-9
+# ready rises by 32 ns at the slowest corner
+T_START = 40e-9
 PULSE = 0.5e-9
 
 # CPU time of every ngspice run of this bench
@@ -60,8 +60,9 @@ class Case:
     enable: bool = True
     clock: bool = True
     stop_when: str = "valid"
-    follow: float = 0.0
+    follow: list = field(default_factory=list)
     follow_delay: float = 0.0
+    idle_after: float = 0.0
 
 
 def corner():
@@ -72,6 +73,12 @@ def corner():
     if not all((process, vdd, header, netlist)):
         raise SystemExit("error: run under signoff, which sets SIGNOFF_PROCESS, _VDD, _HEADER and _NETLIST")
     return process, float(vdd), header, netlist
+
+
+def levels(netlist, cells):
+    """Includes of the levels above the leaves that the netlist does not already hold."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    return [f".include {ROOT}/cells/{cell}.spice" for cell in cells if f".subckt {cell} " not in text]
 
 
 def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start=T_START):
@@ -109,9 +116,7 @@ def deck(case, process, vdd, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELL.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
-        f".include {ROOT}/cells/ring.spice",
-        f".include {ROOT}/cells/core.spice",
-        f".include {ROOT}/cells/malrit.spice",
+        *levels(netlist, ("ring", "core", "malrit")),
         f".include {logic}",
         "",
         "* supply and inputs through 50 ohm",
@@ -132,7 +137,7 @@ def deck(case, process, vdd, header, netlist):
         "* receiver pin loads",
     ]
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
-    counted = case.stop_when == "valid" and case.reads > 1
+    counted = case.idle_after > 0 or case.stop_when == "valid" and case.reads > 1
     if case.follow or counted:
         lines += [""] + counters(case)
     saves = ["v(" + name + ")" for name in OUTPUTS] + case.extra_saves
@@ -151,12 +156,13 @@ def deck(case, process, vdd, header, netlist):
         lines.append(f"stop when v({case.stop_when}) > {0.95 * vdd:.4g}")
     lines.append(f"tran 20p {tstop:.6g} 0 20p")
 
-    # read every bit 2 ns after each rise of valid
+    # read every bit as valid crosses half the supply, since the code must already stand
     for read in range(1, case.reads + 1):
-        lines += [f"meas tran valid_{read} when v(valid)={threshold} rise={read}",
-                  f"let at_{read} = valid_{read} + {READ_DELAY}"]
+        lines.append(f"meas tran valid_{read} when v(valid)={threshold} rise={read}")
         for name in OUTPUTS[:11]:
-            lines.append(f"meas tran read{read}_{name} find v({name}) at=$&at_{read}")
+            lines.append(f"meas tran read{read}_{name} find v({name}) at=$&valid_{read}")
+    if case.enable and case.starts:
+        lines.append(f"meas tran armed_at when v(ready)={threshold} rise=1")
     lines += case.extra_measures
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -165,44 +171,64 @@ def deck(case, process, vdd, header, netlist):
 def counters(case):
     """XSPICE flip-flops that count rises of ready and valid.
 
-    The second start of a followed case leaves its delay after ready rises for the
-    second time, and done rises with the last valid that the case reads.
+    Each followed conversion starts its delay after ready rises once more, and done
+    rises with the last valid that the case reads.
     """
     lines = [
         "* count rises of ready and valid",
         "aedges [ready valid] [d_ready d_valid] edge_in",
         "ahigh d_high edge_high",
-        "aready_1 d_high d_ready NULL NULL d_ready_1 NULL edge_flop",
-        "aready_2 d_ready_1 d_ready NULL NULL d_ready_2 NULL edge_flop",
     ]
+    last = "d_high"
+    for count in range(1, max(2, len(case.follow) + 1) + 1):
+        lines.append(f"aready_{count} {last} d_ready NULL NULL d_ready_{count} NULL edge_flop")
+        last = f"d_ready_{count}"
     last = "d_high"
     for count in range(1, case.reads + 1):
         lines.append(f"avalid_{count} {last} d_valid NULL NULL d_valid_{count} NULL edge_flop")
         last = f"d_valid_{count}"
+    if case.idle_after:
+        # end a given time after the macro is armed again
+        lines += ["aidle d_ready_2 d_idle edge_idle",
+                  f".model edge_idle d_buffer rise_delay={case.idle_after:.6g} fall_delay={case.idle_after:.6g}"]
+        last = "d_idle"
     lines.append(f"adone [{last}] [done] edge_out")
 
     if case.follow:
-        # the stop leaves the interval after the start through two equal paths
+        lines += ["", "* conversions that follow each re-arm"]
+        for index, interval in enumerate(case.follow, 1):
+            # the stop leaves the interval after the start through two equal paths
+            lines += [
+                f"await_{index} d_ready_{index + 1} d_go_{index} edge_wait",
+                f"astart_late_{index} d_go_{index} d_start_late_{index} edge_pulse",
+                f"astart_end_{index} d_start_late_{index} d_start_end_{index} edge_not",
+                f"astart_{index} [d_go_{index} d_start_end_{index}] d_start_{index} edge_and",
+                f"astop_at_{index} d_go_{index} d_stop_at_{index} edge_interval_{index}",
+                f"astop_late_{index} d_stop_at_{index} d_stop_late_{index} edge_pulse",
+                f"astop_end_{index} d_stop_late_{index} d_stop_end_{index} edge_not",
+                f"astop_{index} [d_stop_at_{index} d_stop_end_{index}] d_stop_{index} edge_and",
+                f".model edge_interval_{index} d_buffer rise_delay={interval:.6g} fall_delay={interval:.6g}",
+            ]
+        starts = " ".join(f"d_start_{index}" for index in range(1, len(case.follow) + 1))
+        stops = " ".join(f"d_stop_{index}" for index in range(1, len(case.follow) + 1))
+        gather = "edge_or" if len(case.follow) > 1 else "edge_copy"
+        if len(case.follow) == 1:
+            starts, stops = starts.strip(), stops.strip()
+        else:
+            starts, stops = f"[{starts}]", f"[{stops}]"
         lines += [
-            "",
-            "* second conversion after the re-arm",
-            "await d_ready_2 d_go edge_wait",
-            "astart_late d_go d_start_late edge_pulse",
-            "astart_end d_start_late d_start_end edge_not",
-            "astart [d_go d_start_end] d_start edge_and",
-            "astop_at d_go d_stop_at edge_interval",
-            "astop_late d_stop_at d_stop_late edge_pulse",
-            "astop_end d_stop_late d_stop_end edge_not",
-            "astop [d_stop_at d_stop_end] d_stop edge_and",
+            f"astart_any {starts} d_start {gather}",
+            f"astop_any {stops} d_stop {gather}",
             "afollow [d_start d_stop] [start_follow stop_follow] edge_out",
             "bstart start_src 0 v = v(start_fixed) + v(start_follow)",
             "bstop stop_src 0 v = v(stop_fixed) + v(stop_follow)",
             f".model edge_wait d_buffer rise_delay={max(case.follow_delay, 1e-12):.6g} "
             f"fall_delay={max(case.follow_delay, 1e-12):.6g}",
             f".model edge_pulse d_buffer rise_delay={PULSE + EDGE:.6g} fall_delay={PULSE + EDGE:.6g}",
-            f".model edge_interval d_buffer rise_delay={case.follow:.6g} fall_delay={case.follow:.6g}",
             ".model edge_not d_inverter rise_delay=1p fall_delay=1p",
             ".model edge_and d_and rise_delay=1p fall_delay=1p",
+            ".model edge_or d_or rise_delay=1p fall_delay=1p",
+            ".model edge_copy d_buffer rise_delay=1p fall_delay=1p",
         ]
     lines += [
         ".model edge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
@@ -219,7 +245,9 @@ def run(case, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{case.name}.sp"
     path.write_text(deck(case, process, vdd, header, netlist))
-    return spice(case.name, path, folder)
+    text, cpu = spice(case.name, path, folder)
+    check_armed(case, text)
+    return text, cpu
 
 
 def spice(name, path, folder):
@@ -235,6 +263,14 @@ def spice(name, path, folder):
     if status != 0 or "Error" in text and "simulation(s) aborted" in text:
         raise RuntimeError(f"{name}: ngspice failed, see {log}")
     return text, cpu
+
+
+def check_armed(case, text):
+    """Fail a case whose first start came before the macro was armed."""
+    if case.enable and case.starts:
+        armed = parse_figures(text, ["armed_at"])["armed_at"]
+        if armed >= case.starts[0][0]:
+            raise RuntimeError(f"{case.name}: ready rose at {armed * 1e9:.3g} ns, after the first start")
 
 
 def reads(case, text, vdd):
@@ -266,3 +302,23 @@ def run_all(cases, jobs):
 
 def report_cpu():
     print(f"cpu_minutes = {sum(CPU_SECONDS) / 60:.3g}", flush=True)
+
+
+def find_trim():
+    """Trim code for 14 ps on the core alone, by the ring bench's own search."""
+    _, _, header, netlist = corner()
+    bench = (ROOT / "benches/ring.sp").read_text().splitlines()
+    body = [line for line in bench[1:] if not line.startswith(".include $ROOT/cells/")]
+    text = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels(netlist, ("ring", "core"))]
+                     + body).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n"
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro")) / "trim_search"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "trim_search.sp"
+    path.write_text(text)
+    log, cpu = spice("trim_search", path, folder)
+    found = parse_figures(log, ["trim_code", "resolution_ps"])
+    print(f"trim search: code {found['trim_code']:.0f}, {found['resolution_ps']:.4g} ps on the core, "
+          f"done in {cpu:.0f} CPU s", flush=True)
+    print(f"trim_code = {found['trim_code']:.0f}")
+    print(f"trim_search_ps = {found['resolution_ps']:.4g}")
+    return int(round(found["trim_code"]))

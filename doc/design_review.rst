@@ -58,7 +58,10 @@ First review
      - high
      - The TSPC and counter are held in reset through ARMED (their reset is ``fired``)
        and released by the start edge. The tap is eight stages after NAND A.
-     - ``hold`` bench at ff_hot, a 20 us wait in ARMED against a 20 ns wait (exists).
+     - Worked by reading the TSPC netlist. In ARMED its reset holds node t high through a
+       PMOS, and the tap rests low, so the input and precharge stages conduct and every
+       node is driven. No node is left on charge, so no wait can lose one. The earlier
+       ``hold`` bench could not fail for that reason and was removed (F5).
    * - R6
      - Mismatch of 62 inverters adds a random shrink of the same order as the designed
        one, so some dies stretch instead of shrink.
@@ -182,8 +185,9 @@ Review of the first cut and of the trim
    * - F5
      - The hold bench judged static nodes only.
      - low
-     - The hold bench now fails when bit 0 still moves before the read.
-     - Row ``armed_hold`` (exists).
+     - The bench and its row ``armed_hold`` were removed. Every TSPC node is driven in
+       ARMED (R5), so no charge loss exists for a bench to catch.
+     - Reading of cells/tspc_tff.spice and the ring's rest state (R5).
    * - T1
      - Six bits could not give range and step together.
      - high
