@@ -11,9 +11,9 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core test signoff demo blocks clean
+.PHONY: all setup logic tables core layout layout-plot test signoff demo blocks clean
 
-all: logic tables core
+all: logic tables core layout
 
 # The core as one schematic, for its own configuration
 CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/tspc_tff.spice \
@@ -24,6 +24,15 @@ core: build/core/core.spice
 build/core/core.spice: $(CORE_CELLS)
 	mkdir -p build/core
 	{ echo '* Ring core, joined from cells/ by make'; for cell in $^; do echo; cat $$cell; done; } > $@
+
+# The core drawn in gdstk, and its plot
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-plot: build/layout/core.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
 
 # Python packages that the scripts and tests import
 setup:
