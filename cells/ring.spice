@@ -102,69 +102,4 @@ xt16 n53 n54 sel_16 vddv vss trim_unit w=4.8u ng=4
 xt17 n57 n58 sel_17 vddv vss trim_unit w=4.8u ng=4
 xt18 n59 n60 sel_18 vddv vss trim_unit w=4.8u ng=4
 
-* wire load estimates until layout, one folded-row span per stage
-cw_n0 n0 vss 1f
-cw_n1 n1 vss 1f
-cw_n2 n2 vss 1f
-cw_n3 n3 vss 1f
-cw_n4 n4 vss 1f
-cw_n5 n5 vss 1f
-cw_n6 n6 vss 1f
-cw_n7 n7 vss 1f
-cw_n8 n8 vss 1f
-cw_n9 n9 vss 1f
-cw_n10 n10 vss 1f
-cw_n11 n11 vss 1f
-cw_n12 n12 vss 1f
-cw_n13 n13 vss 1f
-cw_n14 n14 vss 1f
-cw_n15 n15 vss 1f
-cw_n16 n16 vss 1f
-cw_n17 n17 vss 1f
-cw_n18 n18 vss 1f
-cw_n19 n19 vss 1f
-cw_n20 n20 vss 1f
-cw_n21 n21 vss 1f
-cw_n22 n22 vss 1f
-cw_n23 n23 vss 1f
-cw_n24 n24 vss 1f
-cw_n25 n25 vss 1f
-cw_n26 n26 vss 1f
-cw_n27 n27 vss 1f
-cw_n28 n28 vss 1f
-cw_n29 n29 vss 1f
-cw_n30 n30 vss 1f
-cw_n31 n31 vss 1f
-cw_n32 n32 vss 1f
-cw_n33 n33 vss 1f
-cw_n34 n34 vss 1f
-cw_n35 n35 vss 1f
-cw_n36 n36 vss 1f
-cw_n37 n37 vss 1f
-cw_n38 n38 vss 1f
-cw_n39 n39 vss 1f
-cw_n40 n40 vss 1f
-cw_n41 n41 vss 1f
-cw_n42 n42 vss 1f
-cw_n43 n43 vss 1f
-cw_n44 n44 vss 1f
-cw_n45 n45 vss 1f
-cw_n46 n46 vss 1f
-cw_n47 n47 vss 1f
-cw_n48 n48 vss 1f
-cw_n49 n49 vss 1f
-cw_n50 n50 vss 1f
-cw_n51 n51 vss 1f
-cw_n52 n52 vss 1f
-cw_n53 n53 vss 1f
-cw_n54 n54 vss 1f
-cw_n55 n55 vss 1f
-cw_n56 n56 vss 1f
-cw_n57 n57 vss 1f
-cw_n58 n58 vss 1f
-cw_n59 n59 vss 1f
-cw_n60 n60 vss 1f
-cw_n61 n61 vss 1f
-cw_n62 n62 vss 1f
-cw_n63 n63 vss 1f
 .ends ring

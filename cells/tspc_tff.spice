@@ -30,11 +30,4 @@ xn12 q t vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp13 qb q vddv vddv sg13_lv_pmos w=0.6u l=0.13u
 xn13 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* wire load estimates until layout
-cw_x x vss 0.3f
-cw_y y vss 0.5f
-cw_z z vss 0.5f
-cw_t t vss 0.8f
-cw_q q vss 1f
-cw_qb qb vss 1f
 .ends tspc_tff
