@@ -214,7 +214,6 @@ class Block:
         """Devices left to right, the PMOS in one well with its tie"""
         self.items = []
         x = 1.0
-        kinds = [device[1] for device in self.devices]
         for index, device in enumerate(self.devices):
             if device[1] == "ntap" and index:
                 x += 0.9
@@ -232,7 +231,6 @@ class Block:
                 self.nets.append(net)
         fingers = [self.finger(device) for device in self.devices if device[1] in "np"]
         self.height = max(max(f, 0.3) for f in fingers)
-        self.has_pmos = "p" in kinds
 
     @staticmethod
     def finger(device):
@@ -307,10 +305,15 @@ class Block:
 
 def trim_block(index, node, width, fingers):
     """Loads on the node pair, local drivers, sel entering on its own track"""
+    loads = [("odd", "n", "sel_n", "odd", "sel_n", width, LOAD_L, fingers),
+             ("even", "n", "free", "even", "free", width, LOAD_L, fingers)]
+
+    # Loads in the order of their drops, so the node tracks stay short
+    if node >= STAGES // 2:
+        loads.reverse()
     devices = [
         ("tap", "ptap", None, None, None, 0, 0, 0),
-        ("odd", "n", "sel_n", "odd", "sel_n", width, LOAD_L, fingers),
-        ("even", "n", "free", "even", "free", width, LOAD_L, fingers),
+        *loads,
         ("sel_n", "n", "sel_n", "sel", "vss", DRIVER_N * width, DRIVER_L, fingers),
         ("free_n", "n", "free", "sel_n", "vss", DRIVER_N * width, DRIVER_L, fingers),
         ("well", "ntap", None, None, None, 0, 0, 0),
@@ -381,8 +384,8 @@ def build(path):
     for block in blocks:
         nodes = list(block.drops.values())
         side = "below" if nodes[0] < STAGES // 2 else "above"
-        centre = sum(drop_x[n] for n in nodes) / len(nodes)
-        x0 = snap(centre - block.width / 2)
+        first = next((x, device) for x, device in block.items if device[3] in block.drops)
+        x0 = snap(drop_x[block.drops[first[1][3]]] - first[0] + 0.27)
         lanes = bands[side]
         for lane in lanes:
             if all(x0 >= other.x0 + other.width or x0 + block.width <= other.x0 for other in lane):
@@ -395,7 +398,6 @@ def build(path):
         placed.append(block)
 
     # Band heights and positions
-    band_y = {}
     core_bottom, core_top = VSS_RAIL[0], MAIN_NWELL[1]
     for side in ("below", "above"):
         y = core_bottom - 0.6 if side == "below" else core_top + 0.7
@@ -407,7 +409,6 @@ def build(path):
             base = y - total if side == "below" else y
             for block in lane:
                 block.y0, block.first_track = base, base + first_track
-            band_y.setdefault(side, []).append((base, total, first_track))
             y = base - 0.6 if side == "below" else base + total + 0.7
         if side == "below":
             core_bottom = y
@@ -482,7 +483,7 @@ def build(path):
         for net, port in block.stacks.items():
             y = block.track_y[net]
             xs = block.spans[net]
-            x = free_column(d, min(xs) - 1.0, max(xs) + 1.0, y, block.side, core_top)
+            x = free_column(d, min(xs) - 1.0, max(xs) + 1.0, y)
             block.spans[net].append(x)
             ports.append((port, x, y))
     for port, x, y in ports:
@@ -496,7 +497,9 @@ def build(path):
     for block in placed:
         for net, xs in block.spans.items():
             y = block.track_y[net]
-            d.box(METAL[2], min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
+            low, high = min(xs) - 0.2, max(xs) + 0.2
+            extra = max(0.0, 0.8 - (high - low)) / 2
+            d.box(METAL[2], low - extra, y - TRACK_W / 2, high + extra, y + TRACK_W / 2)
 
     # Supply ports on the left straps
     for net, (xl, _) in straps.items():
@@ -513,7 +516,7 @@ def build(path):
     print(f"layout: wrote {path}")
 
 
-def free_column(d, x_low, x_high, y, side, core_top):
+def free_column(d, x_low, x_high, y):
     """First x for an M4 column clear of every drop and column"""
     x = snap(x_low)
     while x <= x_high + 20:
