@@ -167,11 +167,48 @@ are counted as well. The CPU times are those of the same CI run, summed over eac
 runs. That run took 59 minutes in `signoff run` on 8 cores, about twice the 30 minutes
 aimed at, with the two full-scale conversions of rate at ss_cold as its longest deck.
 
+## Core layout
+
+The ring core is drawn by `layout/core.py` in gdstk, with every transistor drawn as plain
+geometry, and `make layout` writes it to `build/layout/core.gds`. The 64 stages stand in one
+row in folded order (slot 2k holds stage k and slot 2k+1 holds stage 63-k), all in the same
+orientation at a pitch of 2.2 um, with a dummy stage at each end. Every ring node is one
+Metal2 wire of 5.78 um on one of four tracks between the NMOS and PMOS rows, so the loop
+closes at the row ends without a return wire. NAND A stands in slot 0 and NAND B in slot 62,
+between their ring neighbours. The trim units and the TSPC pair sit in bands above and below
+the row, each placed under the ring nodes it loads and joined to them by a Metal3 drop. The
+TSPC taps n8 and its dummy, held in reset, taps n9. The trim selects, `pulse_n`, `clear_n`,
+`fired`, `bit0` and `bit0_n` leave the core on Metal4 at its bottom edge, and `vddv` and `vss`
+are Metal3 straps at both sides.
+
+You size a trim unit's drivers with `DRIVER_N` and `DRIVER_P`, and the script places the
+bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout
+deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
+corner and both temperature ends. A run on commit 20c61bb ended `SIGNOFF PASS` in 17
+CPU-minutes:
+
+| Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
+|---|---|---|---|
+| Resolution after the trim search (ps) | 15.01 / 15.04 | 12.93 / 13.85 | 13.91 / 14.18 |
+| Code found | 124 / 110 | 87 / 85 | 137 / 118 |
+| r at code 0 and 255 (ps) | -24.1, 54.6 / -30.0, 72.4 | -19.5, 78.3 / -28.0, 97.9 | -22.9, 46.0 / -28.5, 63.1 |
+| Loop delay at code 0 and 255 (ns) | 3.81, 3.85 / 4.44, 4.49 | 5.64, 5.69 / 6.33, 6.40 | 2.81, 2.85 / 3.37, 3.41 |
+
+The core measures 156.2 by 61.8 um (9660 um2) and carries 942 fF of extracted wiring. A ring
+node without a trim unit carries 3.1 to 3.8 fF and a node with one 5.2 to 7.9 fF. The tap n8
+and the dummy's node n9 carry 12.7 and 14.3 fF, most of it the wiring of the TSPC clock
+inputs.
+
+![Core layout](doc/plots/core_layout.png)
+
+`make layout-plot` draws the plot from the GDS with `scripts/plot_layout.py`.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file; `ring`, `core` and `malrit` only instantiate |
+| layout/ | the gdstk script of the ring core |
 | rtl/ | control and counter in SystemVerilog |
 | benches/ | ngspice decks and the command benches of the whole macro |
 | malrit/ | calibration and bench measurements, product code with tests in tests/ |
