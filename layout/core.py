@@ -154,7 +154,8 @@ def draw_dummy(d, x):
         d.contacts(x + column, n_bottom, NMOS_TOP)
         d.contacts(x + column, PMOS_BOTTOM, p_top)
 
-    # Each half has its gate, source and drain on its own rail
+    # Tie each half's gate, source and drain to its own rail. LVS drops a device shorted this
+    # way, so the dummies need no entry in the schematic.
     d.box(POLY, x + 0.34, n_bottom - 0.18, x + 0.54, NMOS_TOP + 0.48)
     d.box(POLY, x, NMOS_TOP + 0.18, x + 0.54, NMOS_TOP + 0.48)
     d.box(CONT, x + 0.07, NMOS_TOP + 0.25, x + 0.23, NMOS_TOP + 0.41)
@@ -531,7 +532,7 @@ def free_column(d, x_low, x_high, y):
 
 
 def check_columns(d):
-    """Stop on two drops or port columns closer than their spacing"""
+    """Stop on two drops closer than their spacing"""
     columns = sorted(d.m3_columns)
     for (xa, a0, a1), (xb, b0, b1) in zip(columns, columns[1:]):
         if abs(xa - xb) < 0.5 and a0 < b1 and b0 < a1:
