@@ -19,6 +19,8 @@ CHECKED = [0.7e-9, 0.9e-9, 1.1e-9]
 # The power run converts full scale at tt and the rate run at ss, each against its own
 # calibration, so this bench adds the full-scale input at ff only.
 FULL_SCALE = {"ff": 2.0e-9}
+# a start within 50 ps of ready lost codes at ss_cold, so each chained start waits one clock
+FOLLOW_DELAY = 5e-9
 # an input that ends mid-way in an odd count at each process, from this bench's own line
 ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
@@ -33,8 +35,17 @@ def intervals(process):
     return INTERVALS + ([FULL_SCALE[process]] if process in FULL_SCALE else [])
 
 
+def chain(name, inputs, process):
+    """Conversions in one deck, each started one clock after ready rises again."""
+    return Case(name, [(T_START, PULSE)], [(T_START + inputs[0], PULSE)], reads=len(inputs),
+                stop_at=T_START + sum(conversion_time(t, process) for t in inputs),
+                follow=inputs[1:], follow_delay=FOLLOW_DELAY)
+
+
 def main_cases(process):
-    return [conversion(f"t{round(t * 1e12)}ps", t, process) for t in intervals(process)]
+    """Two chains, so that each deck pays the wake-up once and the two run side by side."""
+    inputs = intervals(process)
+    return [chain("first", inputs[:3], process), chain("second", inputs[3:], process)]
 
 
 def odd_case(process):
@@ -99,10 +110,11 @@ def convert(process, vdd, jobs):
     done = run_all(cases, jobs)
     codes, overs = [], 0
     for case, text, _ in done:
-        value, over = reads(case, text, vdd)[0]
-        codes.append(value)
-        overs += over
-        print(f"code_{case.name} = {value}")
+        for value, over in reads(case, text, vdd):
+            codes.append(value)
+            overs += over
+    for value, t in zip(codes, intervals(process)):
+        print(f"code_t{round(t * 1e12)}ps = {value}")
     odd, overs = odd_count(process, vdd, codes, overs, trim)
 
     calibration = solve(codes[INTERVALS.index(REFERENCES[0])], codes[INTERVALS.index(REFERENCES[1])])

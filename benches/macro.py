@@ -78,7 +78,11 @@ def corner():
 def levels(netlist, cells):
     """Includes of the levels above the leaves that the netlist does not already hold."""
     text = Path(netlist).read_text(errors="replace").lower()
-    return [f".include {ROOT}/cells/{cell}.spice" for cell in cells if f".subckt {cell} " not in text]
+    given = [cell for cell in cells if f".subckt {cell} " in text]
+    # a drawn core comes flat, so the ring inside it needs no netlist of its own
+    if "core" in given:
+        given.append("ring")
+    return [f".include {ROOT}/cells/{cell}.spice" for cell in cells if cell not in given]
 
 
 def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start=T_START):
