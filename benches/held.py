@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from macro import ROOT, corner, find_trim, levels, report_cpu, spice
+from macro import ROOT, corner, find_trim, levels, probe, report_cpu, spice
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import parse_figures  # noqa: E402
@@ -39,7 +39,7 @@ def held_deck(header, netlist, temp, code):
         "rusage time",
         ".endc",
         ".end",
-    ]).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n"
+    ]).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16")) + "\n"
 
 
 def main():

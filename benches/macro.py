@@ -85,6 +85,14 @@ def levels(netlist, cells):
     return [f".include {ROOT}/cells/{cell}.spice" for cell in cells if cell not in given]
 
 
+def probe(netlist, path):
+    """Name of an inner net of the core, flattened as the extraction writes it."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    if ".subckt core " in text and ".subckt ring " not in text:
+        return path.replace(".", "_")
+    return path
+
+
 def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start=T_START):
     """One conversion of the given interval, with the run long enough for it."""
     return Case(name, [(start, start_high)], [(start + interval, stop_high)],
@@ -315,6 +323,7 @@ def find_trim():
     body = [line for line in bench[1:] if not line.startswith(".include $ROOT/cells/")]
     text = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels(netlist, ("ring", "core"))]
                      + body).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n"
+    text = text.replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16"))
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro")) / "trim_search"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "trim_search.sp"

@@ -27,7 +27,7 @@ cload_code code_0 code_1 5f
 .control
 set num_threads=1
 * start from every node at 0 V, since the powered-down operating point does not converge at ss -40 C
-save v(en) v(ready) v(xdut.vddv) v(xdut.xcore.xring.n16) v(xdut.xcore.xring.n47)
+save v(en) v(ready) v(xdut.vddv) v(xdut.xcore.xring_n16) v(xdut.xcore.xring_n47)
 tran 50p 100n 0 50p uic
 let th = v(en)[length(v(en)) - 1] / 2
 let vdd_final = v(en)[length(v(en)) - 1]
@@ -39,10 +39,10 @@ let wake_ns = (ready_at - enable_at) * 1e9
 meas tran rail_at_ready find v(xdut.vddv) at=$&ready_at
 let rail_error_pct = 100 * (vdd_final - rail_at_ready) / vdd_final
 let after = ready_at + 30e-9
-meas tran arc_a_high max v(xdut.xcore.xring.n16) from=$&ready_at to=$&after
-meas tran arc_a_low min v(xdut.xcore.xring.n16) from=$&ready_at to=$&after
-meas tran arc_b_high max v(xdut.xcore.xring.n47) from=$&ready_at to=$&after
-meas tran arc_b_low min v(xdut.xcore.xring.n47) from=$&ready_at to=$&after
+meas tran arc_a_high max v(xdut.xcore.xring_n16) from=$&ready_at to=$&after
+meas tran arc_a_low min v(xdut.xcore.xring_n16) from=$&ready_at to=$&after
+meas tran arc_b_high max v(xdut.xcore.xring_n47) from=$&ready_at to=$&after
+meas tran arc_b_low min v(xdut.xcore.xring_n47) from=$&ready_at to=$&after
 let ring_swing_v = max(arc_a_high - arc_a_low, arc_b_high - arc_b_low)
 print wake_ns rail_error_pct ring_swing_v
 rusage time
