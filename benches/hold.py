@@ -6,12 +6,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from macro import DEFAULT_TRIM, EDGE, LOGIC, LOOP_MAX, ROOT, SHRINK_MIN, SOURCE_OHMS, STDCELL, corner, report_cpu, spice, trim_levels
+from macro import (DEFAULT_TRIM, EDGE, LOGIC, LOOP_MAX, ROOT, SHRINK_MIN, SOURCE_OHMS, STDCELL, TRIM_PINS, corner,
+                   report_cpu, spice)
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import code_from_levels, parse_figures  # noqa: E402
 
 ARM = 5e-9
+# one clock edge, before the arming, loads the trim latch
+TRIM_LOAD = 1e-9
 # the count only shows whether the TSPC kept its state, so a short input will do
 INTERVAL = 0.5e-9
 PULSE = 0.5e-9
@@ -31,6 +34,7 @@ def deck(name, wait, process, vdd, header, netlist):
     start = ARM + wait
     stop_at = start + read_after(process)
     bits = ["bit0"] + [f"code_hi_{bit}" for bit in range(9)]
+    selects = [f"sel_{bit}" for bit in range(19)]
     lines = [
         f"* Malrit hold after a {name} wait",
         f".include {header}",
@@ -40,8 +44,9 @@ def deck(name, wait, process, vdd, header, netlist):
         f".include {ROOT}/cells/core.spice",
         f".include {LOGIC['cosim']}",
         "",
-        "* The control clock is held low and the arming is driven here, so the counter and",
-        "* the TSPC see what they see in ARMED: reset through fired, and a resting ring tap.",
+        "* The arming is driven here and the logic is held in OFF, so the counter and the TSPC",
+        "* see what they see in ARMED: reset through fired, and a resting ring tap. One clock",
+        "* pulse loads the trim latch, and the clock is then held low.",
         f"vvdd vddv 0 {vdd}",
         "vvss vss 0 0",
         f"varm arm_src 0 pwl(0 0 {ARM:.6g} 0 {ARM + EDGE:.6g} {vdd})",
@@ -52,13 +57,23 @@ def deck(name, wait, process, vdd, header, netlist):
         f"vstop stop_src 0 pwl(0 0 {start + INTERVAL:.6g} 0 {start + INTERVAL + EDGE:.6g} {vdd}"
         f" {start + INTERVAL + EDGE + PULSE:.6g} {vdd} {start + INTERVAL + 2 * EDGE + PULSE:.6g} 0)",
         f"rstop stop_src stop {SOURCE_OHMS}",
-        "vclk clk 0 0",
+        f"vclk clk_src 0 pwl(0 0 {TRIM_LOAD:.6g} 0 {TRIM_LOAD + EDGE:.6g} {vdd} {TRIM_LOAD + 1e-9:.6g} {vdd}"
+        f" {TRIM_LOAD + 1e-9 + EDGE:.6g} 0)",
+        f"rclk clk_src clk {SOURCE_OHMS}",
         "vgood rail_good 0 0",
+    ]
+    for bit, pin in enumerate(TRIM_PINS):
+        lines += [f"v{pin} {pin}_src 0 {vdd if DEFAULT_TRIM >> bit & 1 else 0}",
+                  f"r{pin} {pin}_src {pin} {SOURCE_OHMS}"]
+    lines += [
         "",
         "xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch",
-        f"xcore pulse_n arm fired bit0 bit0_n {trim_levels(DEFAULT_TRIM)} vddv vss core",
-        "xlogic clk rail_good fired stopped bit0_n logic_arm ready valid latch_en over_d",
-        "+ " + " ".join(bits[1:]) + " vddv vss malrit_logic",
+        "xcore pulse_n arm fired bit0 bit0_n " + " ".join(selects) + " vddv vss core",
+        "xlogic clk rail_good fired stopped bit0_n " + " ".join(TRIM_PINS) + " logic_arm ready valid latch_en over_d",
+        "+ " + " ".join(bits[1:]) + " " + " ".join(selects) + " vddv vss malrit_logic",
+        "",
+        "* solve with KLU, because Sparse 1.3 factors slowly once the trim selects tie the logic to the ring",
+        ".option klu",
         "",
         ".control",
         "set num_threads=1",

@@ -18,14 +18,9 @@ LOGIC = {
     "cosim": ROOT / "build/logic/logic_cosim.inc",
     "transistors": ROOT / "build/logic/malrit_logic.spice",
 }
-# trim code of the macro's cells, held at the default until the trim pins exist
+# trim code on the macro's pins, about 14 ps at tt on the nominal die
 DEFAULT_TRIM = 147
-
-
-def trim_levels(code):
-    """Supply nets of the 19 trim selects: binary bits 0 to 3, thermometer of bits 4 to 7."""
-    bits = [(code >> bit) & 1 for bit in range(4)] + [int(code >> 4 > unit) for unit in range(15)]
-    return " ".join("vddv" if bit else "vss" for bit in bits)
+TRIM_PINS = [f"trim_{bit}" for bit in range(8)]
 
 
 OUTPUTS = [f"code_{bit}" for bit in range(10)] + ["over", "ready", "valid"]
@@ -62,6 +57,8 @@ class Case:
     stop_when: str = "valid"
     follow: float = 0.0
     follow_delay: float = 0.0
+    trim: int = DEFAULT_TRIM
+    trim_change: tuple = None
 
 
 def corner():
@@ -126,8 +123,12 @@ def deck(case, process, vdd, header, netlist):
         f"rstart start_src start {SOURCE_OHMS}",
         f"vstop stop_{source} 0 pwl({pwl(case.stops, vdd, tstop)})",
         f"rstop stop_src stop {SOURCE_OHMS}",
+    ]
+    lines += trim_sources(case, vdd, tstop)
+    lines += [
         "",
-        "xdut vdd vss en clk start stop ready valid " + " ".join(OUTPUTS[:10]) + " over malrit",
+        "xdut vdd vss en clk start stop ready valid " + " ".join(OUTPUTS[:10]) + " over "
+        + " ".join(TRIM_PINS) + " malrit",
         "",
         "* receiver pin loads",
     ]
@@ -139,6 +140,11 @@ def deck(case, process, vdd, header, netlist):
     if counted:
         saves.append("v(done)")
     lines += [
+        "",
+        "* The trim selects tie the logic to 19 points around the ring, and Sparse 1.3 then",
+        "* spends most of each step factoring (4 times the CPU time for the same code), so KLU",
+        "* solves these transient-only decks.",
+        ".option klu",
         "",
         ".control",
         "set num_threads=1",
@@ -160,6 +166,22 @@ def deck(case, process, vdd, header, netlist):
     lines += case.extra_measures
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def trim_sources(case, vdd, tstop):
+    """Trim pins through 50 ohm, from DC, or from PWL for the bits that a code change moves."""
+    at, code = case.trim_change or (tstop, case.trim)
+    lines = [f"* trim code {case.trim}" + (f", then {code} from {at * 1e9:.4g} ns" if code != case.trim else "")]
+    for bit, pin in enumerate(TRIM_PINS):
+        level = vdd * (case.trim >> bit & 1)
+        if (code ^ case.trim) >> bit & 1:
+            new = vdd - level
+            lines.append(f"v{pin} {pin}_src 0 pwl(0 {level:.6g} {at:.6g} {level:.6g} "
+                         f"{at + EDGE:.6g} {new:.6g} {tstop:.6g} {new:.6g})")
+        else:
+            lines.append(f"v{pin} {pin}_src 0 {level:.6g}")
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+    return lines
 
 
 def counters(case):

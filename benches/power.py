@@ -7,8 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, Case,
-                   conversion, corner, pwl, reads, report_cpu, run_all, spice)
+from macro import (CLOCK_PERIOD, DEFAULT_TRIM, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START,
+                   TRIM_PINS, Case, conversion, corner, pwl, reads, report_cpu, run_all, spice)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -45,6 +45,8 @@ def logic_deck(vdd, header, netlist, passes, loop):
         edges += [(at, edges[-1][1]), (at + EDGE, level)]
     edges.append((stop_at, edges[-1][1]))
     bit0_n = " ".join(f"{t:.6g} {v:.6g}" for t, v in edges)
+    trim = "\n".join(f"v{pin} {pin}_src 0 {vdd if DEFAULT_TRIM >> bit & 1 else 0}\n"
+                     f"r{pin} {pin}_src {pin} {SOURCE_OHMS}" for bit, pin in enumerate(TRIM_PINS))
     return f"""* Malrit logic power at tt
 .include {header}
 .include {netlist}
@@ -64,11 +66,12 @@ vstop stop_src 0 pwl({pwl([(T_START + FULL_SCALE, PULSE)], vdd, stop_at)})
 rstop stop_src stop {SOURCE_OHMS}
 vbit bit_src 0 pwl({bit0_n})
 rbit bit_src bit0_n {SOURCE_OHMS}
+{trim}
 
 xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch
-xlogic clk rail_good fired stopped bit0_n arm ready valid latch_en over_d
+xlogic clk rail_good fired stopped bit0_n {' '.join(TRIM_PINS)} arm ready valid latch_en over_d
 + code_hi_0 code_hi_1 code_hi_2 code_hi_3 code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8
-+ vddv vss malrit_logic
++ {' '.join(f"sel_{bit}" for bit in range(19))} vddv vss malrit_logic
 
 * the loads that the macro puts on these nets
 cpulse pulse_n 0 10f

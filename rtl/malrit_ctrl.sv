@@ -13,13 +13,14 @@ module malrit_ctrl (
     output logic ready,
     output logic valid,
     output logic latch_en,
-    output logic over_d
+    output logic over_d,
+    output logic trim_load
 );
 
     // State codes carry arm, ready and latch_en as their top bits, so that
     // these outputs come straight from flip-flops and never glitch. The
     // ring clear, the pulse latch disarm and the output latch all act on
-    // them asynchronously.
+    // them asynchronously. The clear states step in Gray order.
     typedef enum logic [4:0] {
         OFF    = 5'b000_00,
         ARMED  = 5'b110_00,
@@ -27,7 +28,8 @@ module malrit_ctrl (
         LATCH  = 5'b101_00,
         DONE   = 5'b100_01,
         CLEAR1 = 5'b000_01,
-        CLEAR2 = 5'b000_10
+        CLEAR2 = 5'b000_11,
+        CLEAR3 = 5'b000_10
     } state_t;
 
     state_t     state;
@@ -104,13 +106,14 @@ module malrit_ctrl (
             state <= OFF;
         end else begin
             case (state)
-                OFF:     state <= ARMED;
+                OFF:     state <= CLEAR2;
                 ARMED:   if (fired_seen) state <= RUN;
                 RUN:     if (idle || full_sync[1]) state <= LATCH;
                 LATCH:   state <= DONE;
                 DONE:    state <= CLEAR1;
                 CLEAR1:  state <= CLEAR2;
-                CLEAR2:  state <= ARMED;
+                CLEAR2:  state <= CLEAR3;
+                CLEAR3:  state <= ARMED;
                 default: state <= OFF;
             endcase
         end
@@ -132,5 +135,12 @@ module malrit_ctrl (
 
     // Flag a missing stop or a saturated count
     assign over_d = !stopped || full;
+
+    // Load the trim in OFF and CLEAR1 only. The trim latch closes on the
+    // edge that leaves either state, so the ring is cleared for the two
+    // clocks of CLEAR2 and CLEAR3 after the new code reaches the core. The
+    // decode may glitch after a clock edge, but the clock gate samples it
+    // only while clk is low.
+    assign trim_load = (state == OFF) || (state == CLEAR1);
 
 endmodule

@@ -3,6 +3,7 @@
 import copy
 import importlib.util
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -108,3 +109,46 @@ def test_kit_pin_order():
     pins = logic_spice.kit_pins(kit.read_text())
     assert pins["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
     assert pins["sg13g2_slgcp_1"] == ["GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"]
+
+
+def rtl_pins():
+    """Pins of malrit_logic in the export's order, from the RTL port list."""
+    text = (ROOT / "rtl" / "malrit_logic.sv").read_text()
+    header = re.search(r"module malrit_logic \((.*?)\);", text, re.S)[1]
+    pins = []
+    for width, name in re.findall(r"(?:input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", header):
+        pins += [f"{name}_{bit}" for bit in range(int(width) + 1)] if width else [name]
+    return pins + ["VDDV", "VSS"]
+
+
+def subckt_pins(text, name):
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
+    return found[1].split()
+
+
+def instance_nodes(text, instance):
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^{instance} (.*)$", text, re.M)
+    return found[1].split()
+
+
+def test_cosim_pins_follow_rtl():
+    pins = rtl_pins()
+    assert [pin for pin in pins if pin.startswith("trim_")] == [f"trim_{bit}" for bit in range(8)]
+    assert [pin for pin in pins if pin.startswith("sel_")] == [f"sel_{bit}" for bit in range(19)]
+    assert subckt_pins((ROOT / "benches" / "logic_cosim.inc").read_text(), "malrit_logic") == pins
+
+
+def test_macro_wires_trim_and_selects():
+    text = (ROOT / "cells" / "malrit.spice").read_text()
+    ports = subckt_pins(text, "malrit")
+    assert ports[-8:] == [f"trim_{bit}" for bit in range(8)]
+    logic = dict(zip(rtl_pins(), instance_nodes(text, "xlogic")[:-1]))
+    core_pins = subckt_pins((ROOT / "cells" / "core.spice").read_text(), "core")
+    core = dict(zip(core_pins, instance_nodes(text, "xcore")[:-1]))
+    for bit in range(8):
+        assert logic[f"trim_{bit}"] == f"trim_{bit}"
+    for bit in range(19):
+        assert logic[f"sel_{bit}"] == f"sel_{bit}"
+        assert core[f"sel_{bit}"] == f"sel_{bit}"

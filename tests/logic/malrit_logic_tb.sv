@@ -14,6 +14,8 @@ module malrit_logic_tb;
     logic       fired, stopped, bit0, bit0_n;
     logic       arm, ready, valid, latch_en, over_d;
     logic [8:0] code_hi;
+    logic [7:0] trim = 8'd147;
+    logic [18:0] sel;
 
     logic [9:0] code_held;
     logic       over_held;
@@ -26,6 +28,11 @@ module malrit_logic_tb;
     realtime latch_rise = -1.0, latch_fall = -1.0;
     realtime fired_rise = -1.0, ready_fall = -1.0;
     realtime rail_fall = -1.0, valid_rise = -1.0;
+    realtime sel_change = -1.0;
+
+    // Trim word at the last four clock edges, newest first
+    realtime edge_at[4] = '{-1.0, -1.0, -1.0, -1.0};
+    logic [7:0] trim_at[4];
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -35,12 +42,14 @@ module malrit_logic_tb;
         .fired    (fired),
         .stopped  (stopped),
         .bit0_n   (bit0_n),
+        .trim     (trim),
         .arm      (arm),
         .ready    (ready),
         .valid    (valid),
         .latch_en (latch_en),
         .over_d   (over_d),
-        .code_hi  (code_hi)
+        .code_hi  (code_hi),
+        .sel      (sel)
     );
 
     malrit_analog_model analog (
@@ -71,6 +80,14 @@ module malrit_logic_tb;
         return value > target - SLACK && value < target + SLACK;
     endfunction
 
+    function automatic logic [18:0] decode(input logic [7:0] code);
+        logic [18:0] levels;
+        levels[3:0] = code[3:0];
+        for (int unit = 0; unit < 15; unit++)
+            levels[4 + unit] = code[7:4] > unit;
+        return levels;
+    endfunction
+
     // Record the edges that the sequence checks need
     always @(posedge arm) arm_rise = $realtime;
     always @(negedge arm) arm_fall = $realtime;
@@ -79,6 +96,37 @@ module malrit_logic_tb;
     always @(posedge fired) fired_rise = $realtime;
     always @(negedge rail_good) rail_fall = $realtime;
     always @(posedge valid) valid_rise = $realtime;
+
+    always @(posedge clk) begin
+        for (int i = 3; i > 0; i--) begin
+            edge_at[i] = edge_at[i - 1];
+            trim_at[i] = trim_at[i - 1];
+        end
+        edge_at[0] = $realtime;
+        trim_at[0] = trim;
+    end
+
+    // Check that sel never moves while the ring is armed
+    always @(sel) begin
+        sel_change = $realtime;
+        if (arm === 1'b1)
+            check(1'b0, $sformatf("sel changed to %h while armed", sel));
+    end
+
+    // Check that the ring is armed with the code latched two clocks before,
+    // at the end of OFF or CLEAR1, and cleared for two clocks after sel moved
+    always @(posedge arm) begin
+        int found;
+        found = -1;
+        for (int i = 3; i >= 0; i--)
+            if (near(edge_at[i], $realtime - 2 * PERIOD))
+                found = i;
+        check(found >= 0 && sel === decode(trim_at[found]),
+              $sformatf("sel %h at arming, expected %h from trim %0d", sel,
+                        decode(found >= 0 ? trim_at[found] : 8'd0), found >= 0 ? trim_at[found] : 0));
+        check($realtime - sel_change > 2 * PERIOD - SLACK,
+              $sformatf("arm rose %0.3f ns after sel changed", $realtime - sel_change));
+    end
 
     // Check that ready rises with arm and only in ARMED
     always @(posedge ready) begin
@@ -123,7 +171,7 @@ module malrit_logic_tb;
                   "valid fell without a start");
     end
 
-    // Check that the clear follows the latch by one clock and lasts two
+    // Check that the clear follows the latch by one clock and lasts three
     always @(negedge arm) begin
         #SLACK;
         if (rail_good === 1'b1)
@@ -134,7 +182,7 @@ module malrit_logic_tb;
 
     always @(posedge arm) begin
         if (arm_fall >= 0.0 && arm_fall > rail_fall + PERIOD)
-            check(near($realtime - arm_fall, 2 * PERIOD),
+            check(near($realtime - arm_fall, 3 * PERIOD),
                   $sformatf("arm low for %0.3f ns in CLEAR", $realtime - arm_fall));
     end
 
@@ -153,7 +201,7 @@ module malrit_logic_tb;
         rail_good = 1'b1;
         rise = $realtime;
         @(posedge ready);
-        check($realtime - rise > 2 * PERIOD && $realtime - rise < 3 * PERIOD + SLACK,
+        check($realtime - rise > 4 * PERIOD && $realtime - rise < 5 * PERIOD + SLACK,
               $sformatf("ready %0.3f ns after rail_good", $realtime - rise));
     endtask
 
@@ -208,6 +256,20 @@ module malrit_logic_tb;
                   $sformatf("latch closed %0.3f ns before the last pass", analog.last_pass_ns - closed));
     endtask
 
+    // Load a code in the clear after a conversion and check its decode
+    task automatic trim_code(input logic [7:0] code, input logic [18:0] levels);
+        logic [18:0] previous;
+        wait (ready === 1'b1);
+        previous = sel;
+        #1.7;
+        trim = code;
+        convert(5, 4.0, 1.3, 1'b1, 5, 1'b0);
+        check(sel === previous, $sformatf("trim %0d reached sel before the clear", code));
+        @(posedge arm);
+        #SLACK;
+        check(sel === levels, $sformatf("trim %0d gave sel %b, expected %b", code, sel, levels));
+    endtask
+
     // Loops, clock phases and pass counts of the sweeps
     const realtime loops[3] = '{5.5, 6.0, 6.5};
     const realtime fast[2] = '{2.6, 3.0};
@@ -231,6 +293,57 @@ module malrit_logic_tb;
         convert(37, 3.0, 0.7, 1'b1, 37, 1'b0);
         convert(200, 4.5, 2.9, 1'b1, 200, 1'b0);
         convert(1021, 3.0, 4.1, 1'b1, 1021, 1'b0);
+
+        $display("trim decode");
+        trim_code(8'd0, 19'b000000_000000000_0000);
+        trim_code(8'd15, 19'b000000_000000000_1111);
+        trim_code(8'd16, 19'b000000_000000001_0000);
+        trim_code(8'd255, 19'b111111_111111111_1111);
+        trim_code(8'd1, 19'b000000_000000000_0001);
+        trim_code(8'd128, 19'b000000_011111111_0000);
+        trim_code(8'd240, 19'b111111_111111111_0000);
+        trim_code(8'd147, 19'b000000_111111111_0011);
+
+        $display("trim changes while armed, in RUN and in DONE");
+        fork
+            convert(40, 4.0, 1.3, 1'b1, 40, 1'b0);
+            begin
+                @(posedge fired);
+                #2.0;
+                check(ready === 1'b1, "the trim change after the start came after ready fell");
+                trim = 8'd255;
+                @(negedge ready);
+                #30.0;
+                trim = 8'd16;
+                @(negedge latch_en);
+                #1.0;
+                check(arm === 1'b1, "the trim change in DONE came after arm fell");
+                trim = 8'd0;
+                @(negedge arm);
+                #(PERIOD / 2);
+                check(sel === decode(8'd147), "trim reached sel before the end of CLEAR1");
+            end
+        join
+        @(posedge arm);
+        #SLACK;
+        check(sel === decode(8'd0), $sformatf("sel %h after the clear, expected code 0", sel));
+
+        $display("trim change after the trim latch closes");
+        fork
+            convert(3, 4.0, 1.3, 1'b1, 3, 1'b0);
+            begin
+                @(negedge arm);
+                #(1.5 * PERIOD);
+                trim = 8'd147;
+                @(posedge arm);
+                #SLACK;
+                check(sel === decode(8'd0), "a trim change in CLEAR2 reached sel");
+            end
+        join
+        convert(3, 4.0, 1.3, 1'b1, 3, 1'b0);
+        @(posedge arm);
+        #SLACK;
+        check(sel === decode(8'd147), "code 147 not loaded in the next clear");
 
         $display("bit 1 every 11 to 13 ns at several clock phases");
         foreach (loops[i])
@@ -267,7 +380,9 @@ module malrit_logic_tb;
         conversions++;
         #31.0;
         check(arm === 1'b0 && fired === 1'b0 && code_hi === 9'd0, "not in OFF while the rail is down");
+        trim = 8'd99;
         power_up(3.1);
+        check(sel === decode(8'd99), "trim not loaded in OFF");
         convert(5, 4.0, 1.3, 1'b1, 5, 1'b0);
 
         $display("conversions: %0d", conversions);

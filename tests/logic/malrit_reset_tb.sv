@@ -13,6 +13,8 @@ module malrit_reset_tb;
     logic       fired, stopped, bit0, bit0_n;
     logic       arm, ready, valid, latch_en, over_d;
     logic [8:0] code_hi;
+    logic [7:0] trim = 8'd147;
+    logic [18:0] sel;
 
     int  edges_up = 0;
     bit  checking = 1'b0;
@@ -29,12 +31,14 @@ module malrit_reset_tb;
         .fired    (fired),
         .stopped  (stopped),
         .bit0_n   (bit0_n),
+        .trim     (trim),
         .arm      (arm),
         .ready    (ready),
         .valid    (valid),
         .latch_en (latch_en),
         .over_d   (over_d),
-        .code_hi  (code_hi)
+        .code_hi  (code_hi),
+        .sel      (sel)
     );
 
     malrit_analog_model analog (
@@ -61,15 +65,15 @@ module malrit_reset_tb;
     end
 
     // Count unknown outputs at every clock edge and every output change
-    always @(clk, arm, ready, valid, latch_en, over_d, code_hi) begin
+    always @(clk, arm, ready, valid, latch_en, over_d, code_hi, sel) begin
         if (checking) begin
             samples++;
             // Reduce with XOR, because Icarus's $isunknown is wrong on a concatenation
-            if ((^{arm, ready, valid, latch_en, over_d, code_hi}) === 1'bx) begin
+            if ((^{arm, ready, valid, latch_en, over_d, code_hi, sel}) === 1'bx) begin
                 unknowns++;
                 if (unknowns <= 20)
-                    $display("UNKNOWN %0.3f ns: arm %b ready %b valid %b latch_en %b over_d %b code_hi %b",
-                             $realtime, arm, ready, valid, latch_en, over_d, code_hi);
+                    $display("UNKNOWN %0.3f ns: arm %b ready %b valid %b latch_en %b over_d %b code_hi %b sel %b",
+                             $realtime, arm, ready, valid, latch_en, over_d, code_hi, sel);
             end
         end
     end
