@@ -24,6 +24,11 @@ LATE_STOP = 100e-9
 SECOND_START = 160e-9
 HELD = 250e-9
 
+# a host write 3 ns after the start, while ready is still high, moves the trim to a far code
+NEW_TRIM = 255
+TRIM_WRITE = 3e-9
+FOLLOW_DELAY = 5e-9
+
 
 def main_cases(process):
     return [conversion(f"t{round(t * 1e12)}ps", t, process) for t in INTERVALS]
@@ -52,6 +57,19 @@ def sequence_cases(process, vdd):
         f"meas tran rearmed when v(ready)={threshold} rise=2",
         f"meas tran valid_low min v(valid) from=$&at_1 to={held.stop_at - 1e-9:.6g}",
     ]
+
+    trim_change = Case("trim_change", [(T_START, PULSE)], [(T_START + interval, PULSE)], reads=2,
+                       stop_at=T_START + 2 * conversion_time(interval, process), follow=interval,
+                       follow_delay=FOLLOW_DELAY, trim_change=(T_START + TRIM_WRITE, NEW_TRIM))
+    moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
+    trim_change.extra_saves = [f"v(trim_{moved})"]
+    trim_change.extra_measures = [
+        f"meas tran trim_moved when v(trim_{moved})={threshold} cross=1",
+        f"meas tran ready_at_write find v(ready) at=$&trim_moved",
+        f"meas tran rearmed when v(ready)={threshold} rise=2",
+    ]
+    plain_new = conversion("plain_new_trim", interval, process)
+    plain_new.trim = NEW_TRIM
     return [
         conversion("plain", interval, process),
 
@@ -64,6 +82,10 @@ def sequence_cases(process, vdd):
 
         # start and stop held high far beyond the next arming
         held,
+
+        # a trim write during a conversion, then a conversion at the new code
+        trim_change,
+        plain_new,
     ]
 
 
@@ -134,6 +156,20 @@ def sequence(process, vdd, jobs):
     print(f"late_stop_flag_errors = {int(not missing_over) + late_over + reference_over}")
     print(f"held_inputs_code_error = {abs(held_code - reference)}")
     print(f"held_inputs_false_starts = {int(held['valid_low'] < vdd / 2) + held_over}")
+
+    # check that the trim moved during the first conversion, before its result was latched
+    written = parse_figures(done["trim_change"][1], ["trim_moved", "ready_at_write", "valid_1", "rearmed"])
+    if not T_START < written["trim_moved"] < written["valid_1"] < written["rearmed"]:
+        raise SystemExit("error: the trim write did not come during the first conversion")
+    (before_code, before_over), (after_code, after_over) = result("trim_change", 0), result("trim_change", 1)
+    new_code, new_over = result("plain_new_trim")
+    print(f"code_trim_write_first = {before_code}")
+    print(f"code_trim_write_second = {after_code}")
+    print(f"code_plain_new_trim = {new_code}")
+    print(f"trim_write_after_start_ns = {(written['trim_moved'] - T_START) * 1e9:.3g}")
+    print(f"ready_at_trim_write_v = {written['ready_at_write']:.3g}")
+    print(f"trim_change_code_error = {abs(before_code - reference) + abs(after_code - new_code)}")
+    print(f"trim_change_flags = {before_over + after_over + new_over}")
 
 
 def main():
