@@ -65,7 +65,7 @@ def sequence_cases(process, vdd):
     trim_change.extra_saves = [f"v(trim_{moved})"]
     trim_change.extra_measures = [
         f"meas tran trim_moved when v(trim_{moved})={threshold} cross=1",
-        f"meas tran ready_at_write find v(ready) at=$&trim_moved",
+        "meas tran ready_at_write find v(ready) at=$&trim_moved",
         f"meas tran rearmed when v(ready)={threshold} rise=2",
     ]
     plain_new = conversion("plain_new_trim", interval, process)
