@@ -6,8 +6,8 @@ import sys
 
 from pathlib import Path
 
-from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, Case,
-                   conversion, corner, find_trim, pwl, reads, report_cpu, run_all, spice)
+from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, TRIM_PINS,
+                   Case, conversion, corner, find_trim, pwl, reads, report_cpu, run_all, spice)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -58,7 +58,7 @@ def period_power(figures, vdd):
     return -(figures["charge"] + figures["idle_current"] * rest) * vdd / PERIOD * 1e3
 
 
-def logic_deck(vdd, header, netlist, passes, loop, stop_at):
+def logic_deck(vdd, header, netlist, passes, loop, stop_at, code):
     """Pulse latch and logic on kit transistors, with the core's bit 0 from a source."""
     edges = [(0.0, vdd)]
     for index in range(passes):
@@ -69,6 +69,8 @@ def logic_deck(vdd, header, netlist, passes, loop, stop_at):
     edges.append((stop_at, edges[-1][1]))
     bit0_n = " ".join(f"{t:.6g} {v:.6g}" for t, v in edges)
     measures = "\n".join(window_measures(vdd))
+    pins = "\n".join(f"v{pin} {pin}_src 0 {vdd if code >> bit & 1 else 0}\n"
+                     f"r{pin} {pin}_src {pin} {SOURCE_OHMS}" for bit, pin in enumerate(TRIM_PINS))
     return f"""* Malrit logic power at tt
 .include {header}
 .include {netlist}
@@ -88,11 +90,12 @@ vstop stop_src 0 pwl({pwl([(T_START + FULL_SCALE, PULSE)], vdd, stop_at)})
 rstop stop_src stop {SOURCE_OHMS}
 vbit bit_src 0 pwl({bit0_n})
 rbit bit_src bit0_n {SOURCE_OHMS}
+{pins}
 
 xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch
-xlogic clk rail_good fired stopped bit0_n arm ready valid latch_en over_d
+xlogic clk rail_good fired stopped bit0_n {' '.join(TRIM_PINS)} arm ready valid latch_en over_d
 + code_hi_0 code_hi_1 code_hi_2 code_hi_3 code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8
-+ vddv vss malrit_logic
++ {' '.join(f"sel_{bit}" for bit in range(19))} vddv vss malrit_logic
 
 * the loads that the macro puts on these nets
 cpulse pulse_n 0 10f
@@ -109,10 +112,10 @@ rusage time
 """
 
 
-def run_logic(vdd, header, netlist, folder, passes, loop, stop_at):
+def run_logic(vdd, header, netlist, folder, passes, loop, stop_at, code):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "logic.sp"
-    path.write_text(logic_deck(vdd, header, netlist, passes, loop, stop_at))
+    path.write_text(logic_deck(vdd, header, netlist, passes, loop, stop_at, code))
     text, cpu = spice("logic", path, folder)
     print(f"logic: {passes} passes of {loop * 1e9:.4g} ns, done in {cpu:.0f} CPU s", flush=True)
     return parse_figures(text, ["rearmed", "charge", "idle_current"])
@@ -137,7 +140,7 @@ def main():
     # the logic sees the passes and loop of the macro's own conversion
     loop = (macro["bit0_last"] - macro["bit0_first"]) / (2 * LOOP_RISES)
     logic = run_logic(vdd, header, netlist, folder / "logic", codes["macro"], loop,
-                      macro["rearmed"] + IDLE_SKIP + IDLE_WINDOW + 20e-9)
+                      macro["rearmed"] + IDLE_SKIP + IDLE_WINDOW + 20e-9, trim)
 
     analog = period_power(macro, vdd)
     logic_mw = period_power(logic, vdd)
