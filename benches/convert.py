@@ -26,6 +26,8 @@ ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
 # sequence cases judge logic only, so a short input keeps them cheap
 SEQUENCE_INTERVAL = 0.5e-9
+# a code of large shrink, so that each sequence case counts only about ten passes
+SEQUENCE_TRIM = 200
 LATE_STOP = 100e-9
 SECOND_START = 160e-9
 HELD = 250e-9
@@ -33,7 +35,6 @@ HELD = 250e-9
 # a host write 3 ns after the start, while ready is still high, moves the trim to a far code
 NEW_TRIM = 255
 TRIM_WRITE = 3e-9
-FOLLOW_DELAY = 5e-9
 
 
 def intervals(process):
@@ -78,7 +79,7 @@ def sequence_cases(process, vdd):
     ]
 
     trim_change = Case("trim_change", [(T_START, PULSE)], [(T_START + interval, PULSE)], reads=2,
-                       stop_at=T_START + 2 * conversion_time(interval, process), follow=interval,
+                       trim=SEQUENCE_TRIM, stop_at=T_START + 2 * conversion_time(interval, process), follow=[interval],
                        follow_delay=FOLLOW_DELAY, trim_change=(T_START + TRIM_WRITE, NEW_TRIM))
     moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
     trim_change.extra_saves = [f"v(trim_{moved})"]
@@ -89,7 +90,7 @@ def sequence_cases(process, vdd):
     ]
     plain_new = conversion("plain_new_trim", interval, process)
     plain_new.trim = NEW_TRIM
-    return [
+    cases = [
         conversion("plain", interval, process),
 
         # start outlasting stop, and the reverse
@@ -106,6 +107,10 @@ def sequence_cases(process, vdd):
         trim_change,
         plain_new,
     ]
+    for case in cases:
+        if case is not plain_new:
+            case.trim = SEQUENCE_TRIM
+    return cases
 
 
 def odd_count(process, vdd, codes, overs, trim):
