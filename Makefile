@@ -11,9 +11,9 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout layout-plot test signoff demo blocks clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks clean
 
-all: logic tables core layout
+all: logic tables core layout extract
 
 # The core as one schematic, for its own configuration
 CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/tspc_tff.spice \
@@ -30,6 +30,13 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
+
+# Magic's extraction through signoff, with each device's fingers merged for simulation
+extract: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds build/core/core.spice scripts/merge_fingers.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice $@
 
 layout-plot: build/layout/core.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/plots/core_layout.png

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-CELLS = ["ring_inv", "ring_nand", "tspc_tff", "pulse_latch", "power_header", "output_latch"]
+CELLS = ["ring_inv", "ring_nand", "trim_unit", "tspc_tff", "pulse_latch", "power_header", "output_latch"]
 INTERVALS = [0.7e-9, 0.9e-9, 1.1e-9]
 
 
@@ -34,12 +34,16 @@ def main():
                       SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder))
 
-    from macro import conversion
-    from macro import reads, run_all
+    from macro import conversion, find_trim, reads, run_all
 
-    # convert the three widths in parallel
+    # find the trim code on the core, then convert the three widths in parallel
+    print("searching the trim code for 14 ps on the core schematic, about 1 CPU-minute", flush=True)
+    trim = find_trim()
     cases = [conversion(f"t{round(t * 1e12)}ps", t, "tt") for t in INTERVALS]
-    print("converting 0.7, 0.9 and 1.1 ns at tt, about 5 CPU-minutes each", flush=True)
+    for case in cases:
+        case.trim = trim
+    print(f"converting 0.7, 0.9 and 1.1 ns at tt and trim code {trim}, about 5 CPU-minutes each",
+          flush=True)
     for case, text, _ in run_all(cases, 3):
         code, over = reads(case, text, 1.2)[0]
         print(f"{case.name}: code {code}, over {over}")

@@ -109,30 +109,34 @@ The plot is made by `scripts/plot_codes.py` from the convert bench of the same C
 | en | in | power enable, high to run, asynchronous |
 | clk | in | 200 MHz control clock |
 | start, stop | in | their rising edges bound the interval; any high time of at least 0.3 ns |
+| trim[7:0] | in | shrink trim from the host; latched only while the ring is cleared |
 | ready | out | high while the macro is armed and accepts a start |
 | valid | out | high from the end of a conversion until the next start is seen |
 | code[9:0] | out | pass count, held by the output latch while valid is high |
 | over | out | the count saturated or the stop never came |
 
-Every output is clamped low on VDD while `en` is low.
+Every output is clamped low on VDD while `en` is low. Keep driving `trim` in power-down, as
+a host register does, so that no input floats.
 
-A conversion runs as follows. `ready` rises about 25 ns after `en` (wake bench). A start
-edge sets `fired`, which releases the TSPC and the counter, and the stop edge ends the pulse.
-The control sees `fired` through a 2-stage synchroniser and samples counter bit 1 until five
-samples in a row agree. The output latch is then transparent for one clock, `valid` rises as
-it closes, and one clock later the ring is cleared for two clocks and the macro is armed
-again. Each arming takes exactly one pulse. A stop that comes while the macro is idle, and
-an input that is still high when the macro re-arms, are ignored.
+A conversion runs as follows. The control loads `trim` while it is held off, clears the ring
+for two more clocks and raises `ready`, about 30 ns after `en` at the slow corner (wake
+bench). A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
+ends the pulse. The control sees `fired` through a 2-stage synchroniser and samples counter
+bit 1 until five samples in a row agree. The output latch is then transparent for one clock,
+`valid` rises as it closes, and one clock later the ring is cleared for three clocks. The
+trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
+clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
+while a pulse circulates. Each arming takes exactly one pulse. A stop that comes while the
+macro is idle, and an input that is still high when the macro re-arms, are ignored.
 
 The shrink is trimmed on each die. Nineteen trim units, spread over pairs of neighbouring ring
 nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
-the loop delay stays the same at every code. The units follow an 8-bit code, binary in bits 0 to
-3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more shrink. The
-control's trim latch and the macro's `trim[7:0]` pins are not built yet, so the macro's cells
-hold the default code 147, which gives about 14 ps at tt on the nominal die. You find a die's
-code with `search_trim` in `malrit/calibration.py`, which converts both references at 9 trim
-codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when no
-code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
+the loop delay stays the same at every code. The control decodes `trim` into the units, binary
+in bits 0 to 3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more
+shrink. The default code DEFAULT_CODE gives about 14 ps at tt on the nominal die. You find a
+die's code with `search_trim` in `malrit/calibration.py`, which converts both references at 9
+trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
+no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
 write the returned code before you use the macro. Search again when your routine calibration
 gives a resolution outside 9 to 19 ps (`needs_search`), because a code found at one
 temperature can drift out of the window at the other.
