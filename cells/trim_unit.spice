@@ -17,7 +17,7 @@ xsel_p sel_n sel vddv vddv sg13_lv_pmos w={1.2*w} l=0.13u ng={ng} $ holds sel_n 
 xfree_n free sel_n vss vss sg13_lv_nmos w={0.6*w} l=0.13u ng={ng} $ holds free within a few mV
 xfree_p free sel_n vddv vddv sg13_lv_pmos w={1.2*w} l=0.13u ng={ng} $ holds free within a few mV
 
-* ring loads, one LSB is 0.3 um at 0.15 um, about 0.35 ps of shrink at tt
+* ring loads, one LSB is 0.375 um at 0.15 um, about 0.38 ps of shrink at tt
 xodd sel_n odd sel_n vss sg13_lv_nmos w={w} l=0.15u ng={ng}
 xeven free even free vss sg13_lv_nmos w={w} l=0.15u ng={ng}
 .ends trim_unit

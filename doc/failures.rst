@@ -92,3 +92,19 @@ of 0.1 to 100. Loads switched between neighbouring nodes of opposite polarity gi
 pair at tt for 1 µm of NMOS, scale only 0.7 to 1.5 times over the corners against 0.6 to 2.1 for
 the NAND shrink, and hold the loop delay at every code. The NANDs keep a small inhomogeneity
 (βA = 1.17, βB = 0.855) that centres the range, and the trim units set the rest.
+
+Trim range lost to the extracted wiring
+---------------------------------------
+
+On the extracted core the trim range at ss_cold, -40 C ran from -19.5 to 78.3 ps, against
+-62.1 to 77.4 ps on the schematic, and its low end missed the -38.2 ps that mismatch needs.
+Every ring node carried 3 to 8 fF of wiring, which slowed the edges and cut the range by about
+30%. The odd node of every trim unit in the second arc also carried about 1.4 fF more than
+its even partner, because it sat on an inner ring track and on the longer block track. A load
+on a node of one polarity shifts the shrink as a NAND does, and 14 fF of odd-node excess
+raised the middle of the range by 15.6 ps at ss_cold but only 5.5 ps at ff_hot, both at -40 C.
+The second arc now puts its even nodes on the inner tracks, and the blocks above the row are
+mirrored so that their tracks face the row as below it, which leaves the pairs within 0.2 fF.
+The trim LSB grew from 0.3 to 0.375 µm, NAND B fell from β = 0.855 to 0.53 to lift the range
+at ff_hot, and the inverter channel fell from 0.2 to 0.19 µm to give the slow end back the
+loop delay that the wider loads took.

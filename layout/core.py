@@ -19,8 +19,12 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 PITCH = 2.2
 STAGES = 64
 NAND_A, NAND_B = 0, 31
-NAND_BETA = {NAND_A: 1.17, NAND_B: 0.855}
-INV_WN, INV_WP, RING_L = 1.0, 4.0, 0.2
+# NAND B narrowed to lift the trim range at ff, since NAND A fills the row height already
+NAND_BETA = {NAND_A: 1.17, NAND_B: 0.53}
+INV_WN, INV_WP = 1.0, 4.0
+
+# Inverter channel shortened from 0.2 um to give the wider trim its loop delay back
+INV_L = 0.19
 NMOS_TOP = 3.2
 PMOS_BOTTOM = NMOS_TOP + 2.6
 RING_TRACKS = [NMOS_TOP + 0.75 + 0.5 * k for k in range(4)]
@@ -29,9 +33,10 @@ VDD_RAIL = (11.0, 11.6)
 MAIN_NWELL = (PMOS_BOTTOM - 0.31, 11.9)
 TRACK_PITCH, TRACK_W, STRAP_W, VIA_W = 0.5, 0.24, 0.21, 0.19
 
-# Trim units as in the ring: odd node, width and fingers of the load
-TRIM_UNITS = [(1, 0.3, 1), (3, 0.6, 1), (5, 1.2, 1), (13, 2.4, 2)] + [
-    (node, 4.8, 4) for node in (15, 19, 21, 23, 27, 33, 37, 39, 43, 45, 47, 51, 53, 57, 59)]
+# Trim units as in the ring: odd node, width and fingers of the load. The LSB of 0.375 um
+# widens the range for the wiring that extraction added to every ring node.
+TRIM_UNITS = [(1, 0.375, 1), (3, 0.75, 1), (5, 1.5, 1), (13, 3.0, 2)] + [
+    (node, 6.0, 4) for node in (15, 19, 21, 23, 27, 33, 37, 39, 43, 45, 47, 51, 53, 57, 59)]
 # Local driver widths as multiples of the load width
 DRIVER_N, DRIVER_P, DRIVER_L, LOAD_L = 0.6, 1.2, 0.13, 0.15
 
@@ -58,8 +63,11 @@ class Drawing:
         self.cell = gdstk.Cell("core")
         self.m3_columns = []
         self.m4_columns = []
+        self.mirror = None
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.mirror is not None:
+            y0, y1 = 2 * self.mirror - y0, 2 * self.mirror - y1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -105,9 +113,13 @@ def output_x(stage):
 
 
 def node_track(stage):
+    """Odd nodes on track 1 in the first arc and on track 3 in the second"""
     if stage < STAGES // 2:
         return stage % 2
-    return 2 + (STAGES - 1 - stage) % 2
+
+    # The inner tracks couple to each other, so the second arc puts its even nodes there. The
+    # odd node of each trim pair then carries as much wiring as the even one in both arcs.
+    return 3 - (STAGES - 1 - stage) % 2
 
 
 def ring_wires():
@@ -130,10 +142,10 @@ def draw_inverter(d, x):
     n_bottom, p_top = NMOS_TOP - INV_WN, PMOS_BOTTOM + INV_WP
     d.box(ACTIV, x, n_bottom, x + 0.88, NMOS_TOP)
     d.box(ACTIV, x, PMOS_BOTTOM, x + 0.88, p_top)
-    d.box(POLY, x + 0.34, n_bottom - 0.18, x + 0.54, p_top + 0.18)
+    d.box(POLY, x + 0.34, n_bottom - 0.18, x + 0.34 + INV_L, p_top + 0.18)
 
     # Gate contact in the channel, left of the gate
-    d.box(POLY, x, NMOS_TOP + 0.18, x + 0.54, NMOS_TOP + 0.48)
+    d.box(POLY, x, NMOS_TOP + 0.18, x + 0.34 + INV_L, NMOS_TOP + 0.48)
     d.box(CONT, x + 0.07, NMOS_TOP + 0.25, x + 0.23, NMOS_TOP + 0.41)
     d.box(METAL[1], x + 0.045, NMOS_TOP + 0.20, x + 0.255, PMOS_BOTTOM - 0.20)
 
@@ -156,11 +168,11 @@ def draw_dummy(d, x):
 
     # Tie each half's gate, source and drain to its own rail. LVS drops a device shorted this
     # way, so the dummies need no entry in the schematic.
-    d.box(POLY, x + 0.34, n_bottom - 0.18, x + 0.54, NMOS_TOP + 0.48)
-    d.box(POLY, x, NMOS_TOP + 0.18, x + 0.54, NMOS_TOP + 0.48)
+    d.box(POLY, x + 0.34, n_bottom - 0.18, x + 0.34 + INV_L, NMOS_TOP + 0.48)
+    d.box(POLY, x, NMOS_TOP + 0.18, x + 0.34 + INV_L, NMOS_TOP + 0.48)
     d.box(CONT, x + 0.07, NMOS_TOP + 0.25, x + 0.23, NMOS_TOP + 0.41)
-    d.box(POLY, x + 0.34, PMOS_BOTTOM - 0.48, x + 0.54, p_top + 0.18)
-    d.box(POLY, x, PMOS_BOTTOM - 0.48, x + 0.54, PMOS_BOTTOM - 0.18)
+    d.box(POLY, x + 0.34, PMOS_BOTTOM - 0.48, x + 0.34 + INV_L, p_top + 0.18)
+    d.box(POLY, x, PMOS_BOTTOM - 0.48, x + 0.34 + INV_L, PMOS_BOTTOM - 0.18)
     d.box(CONT, x + 0.07, PMOS_BOTTOM - 0.41, x + 0.23, PMOS_BOTTOM - 0.25)
     d.box(METAL[1], x + 0.045, VSS_RAIL[0] + 0.3, x + 0.255, NMOS_TOP + 0.46)
     d.box(METAL[1], x + 0.625, VSS_RAIL[0] + 0.3, x + 0.835, NMOS_TOP - 0.02)
@@ -410,6 +422,11 @@ def build(path):
             base = y - total if side == "below" else y
             for block in lane:
                 block.y0, block.first_track = base, base + first_track
+
+                # Mirror the bands above the row, so that every block keeps its tracks next to the
+                # row. A ring node's drop and gate strap then shorten together as its track moves
+                # towards the row, which keeps the two nodes of a trim unit equally loaded.
+                block.mirror = base + total / 2 if side == "above" else None
             y = base - 0.6 if side == "below" else base + total + 0.7
         if side == "below":
             core_bottom = y
@@ -435,7 +452,9 @@ def build(path):
 
     # Block devices, tracks and straps
     for block in placed:
+        d.mirror = block.mirror
         block.draw_devices(d, block.x0, block.y0 + 0.5)
+        d.mirror = None
     all_drops = []
     for block in placed:
         for net, node in block.drops.items():
@@ -445,7 +464,7 @@ def build(path):
         track_y = {"vss": block.first_track, "vddv": block.first_track + TRACK_PITCH}
         for k, net in enumerate(block.nets):
             track_y[net] = block.first_track + (k + 2) * TRACK_PITCH
-        block.track_y = track_y
+        d.mirror = block.mirror
         for net, x, bottom in pins:
             y = track_y[net]
             d.box(METAL[1], x - STRAP_W / 2, bottom, x + STRAP_W / 2, y + 0.155)
@@ -455,6 +474,12 @@ def build(path):
             d.box(METAL[2], edge_left + 0.2, y - TRACK_W / 2, edge_right - 0.2, y + TRACK_W / 2)
             for x in straps[net]:
                 d.via(2, x, y)
+        d.mirror = None
+
+        # Tracks in drawn coordinates from here on
+        if block.mirror is not None:
+            track_y = {net: 2 * block.mirror - y for net, y in track_y.items()}
+        block.track_y = track_y
         spans = {net: [x for n, x, _ in pins if n == net] for net in block.nets}
         for net, node in block.drops.items():
             spans[net].append(drop_x[node])
