@@ -7,8 +7,8 @@ devices, running from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C, with a
 enable and a defined wake-up.
 
 A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of
-62 inverters and two NANDs. NAND A is 1.38 times as wide as its neighbours and NAND B
-1/1.38, so the pulse loses a fixed width on every pass without any bias voltage. A TSPC
+62 inverters and two NANDs. NAND A is 1.17 times as wide as its neighbours and NAND B
+0.53 times, so the pulse loses a fixed width on every pass without any bias voltage. A TSPC
 toggle flip-flop on a ring tap counts the passes until the pulse vanishes, and a 9-bit
 counter on the kit's standard cells holds the upper bits. The interval is
 Tin = r·code + To, where you solve the resolution r and the offset To from the codes of
@@ -66,7 +66,7 @@ schematic at every corner while it was designed, are:
 | Mean trim step | at most 2 ps | 0.43 ps at tt -40 C to 0.69 ps at ss_cold 85 C (ring) |
 | Change in resolution from 1.08 to 1.32 V at the code found at 1.2 V | at most 30% | 11.9%, 15.1 and 13.4 ps (supply, tt) |
 | Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 2.75 ns at ff_hot -40 C to 6.08 ns at ss_cold 85 C (ring) |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.4 to 14.7 ps at tt, sigma over mean 5.0% against the 5% stretch row, untrimmed 3.6 to 31.9 ps with sigma 8.74 ps (ring, tt) |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.3 to 14.7 ps at tt on the extracted core, sigma over mean 5.4% against the 5% stretch row, untrimmed 7.3 to 47.1 ps with sigma 10.5 ps (ring, tt) |
 
 The seeds were also run at ss_cold and ff_hot by `signoff sim`, which sets the untrimmed sigma of each corner's trim range row; CI runs them at tt only. At the default code, convert at tt gave codes 26, 34, 48, 62, 69 and 127 for 0.6 to 2 ns, an error of 0.83 LSB and a calibrated 13.95 ps, and power at tt gave 0.408 mW (0.287 analog, 0.121 logic). These runs were made on a loaded machine, so their CPU times (51 and 53 CPU-minutes) run high. The `.ci/run` of commit 168473f on a fresh clone ended `SIGNOFF OPEN` for both configurations, with only the pending rows failing. It gave these rows at every corner: single-shot error 0.83, 0.33 and 0.5 LSB (convert at tt, ss_cold and ff_hot, calibrated r 13.95, 18.75 and 15.38 ps at the default code), 1.81 MS/s (rate, ss_cold), 0.408 mW (power, tt), wake-up 19.3 to 24.6 ns, 214 nA in power-down (leak, ff_hot). It took 268 CPU-minutes, over the budget of 150, which stays pending.
 
@@ -174,9 +174,13 @@ geometry, and `make layout` writes it to `build/layout/core.gds`. The 64 stages 
 row in folded order (slot 2k holds stage k and slot 2k+1 holds stage 63-k), all in the same
 orientation at a pitch of 2.2 um, with a dummy stage at each end. Every ring node is one
 Metal2 wire of 5.78 um on one of four tracks between the NMOS and PMOS rows, so the loop
-closes at the row ends without a return wire. NAND A stands in slot 0 and NAND B in slot 62,
+closes at the row ends without a return wire. The first arc takes the two lower tracks with
+its odd nodes on the inner one, and the second arc the two upper tracks with its even nodes
+on the inner one, because the inner tracks couple to each other and both nodes of a trim unit
+must carry the same wiring. NAND A stands in slot 0 and NAND B in slot 62,
 between their ring neighbours. The trim units and the TSPC pair sit in bands above and below
 the row, each placed under the ring nodes it loads and joined to them by a Metal3 drop. The
+bands above the row are drawn mirrored, so their tracks lie next to the row as they do below it. The
 TSPC taps n8 and its dummy, held in reset, taps n9. The trim selects, `pulse_n`, `clear_n`,
 `fired`, `bit0` and `bit0_n` leave the core on Metal4 at its bottom edge, and `vddv` and `vss`
 are Metal3 straps at both sides.
@@ -184,20 +188,22 @@ are Metal3 straps at both sides.
 You size a trim unit's drivers with `DRIVER_N` and `DRIVER_P`, and the script places the
 bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
-corner and both temperature ends. A run on commit 20c61bb ended `SIGNOFF PASS` in 17
+corner and both temperature ends. A run on commit b92284a ended `SIGNOFF PASS` in 19
 CPU-minutes:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 15.01 / 15.04 | 12.93 / 13.85 | 13.91 / 14.18 |
-| Code found | 124 / 110 | 87 / 85 | 137 / 118 |
-| r at code 0 and 255 (ps) | -24.1, 54.6 / -30.0, 72.4 | -19.5, 78.3 / -28.0, 97.9 | -22.9, 46.0 / -28.5, 63.1 |
-| Loop delay at code 0 and 255 (ns) | 3.81, 3.85 / 4.44, 4.49 | 5.64, 5.69 / 6.33, 6.40 | 2.81, 2.85 / 3.37, 3.41 |
+| Resolution after the trim search (ps) | 14.36 / 15.47 | 14.24 / 11.56 | 13.78 / 15.02 |
+| Code found | 137 / 123 | 116 / 106 | 144 / 127 |
+| r at code 0 and 255 (ps) | -39.3, 60.2 / -47.5, 79.8 | -43.4, 82.8 / -50.6, 104.5 | -35.0, 51.7 / -41.9, 70.3 |
+| Mean trim step (ps) | 0.39 / 0.50 | 0.49 / 0.61 | 0.34 / 0.44 |
+| Loop delay at code 0 and 255 (ns) | 3.75, 3.80 / 4.33, 4.39 | 5.62, 5.68 / 6.23, 6.31 | 2.75, 2.79 / 3.26, 3.31 |
 
-The core measures 156.2 by 61.8 um (9660 um2) and carries 942 fF of extracted wiring. A ring
-node without a trim unit carries 3.1 to 3.8 fF and a node with one 5.2 to 7.9 fF. The tap n8
-and the dummy's node n9 carry 12.7 and 14.3 fF, most of it the wiring of the TSPC clock
-inputs.
+The core measures 156.2 by 64.0 um (9997 um2) and carries 957 fF of extracted wiring. A ring
+node without a trim unit carries 3.2 to 4.0 fF and a node with one 5.2 to 7.2 fF, and the two
+nodes of every trim unit differ by less than 0.2 fF in the thermometer units and by 0.5 to
+0.8 fF in the binary ones. The tap n8 and the dummy's node n9 carry 13.2 and 14.8 fF, most of
+it the wiring of the TSPC clock inputs.
 
 ![Core layout](doc/plots/core_layout.png)
 
