@@ -35,7 +35,7 @@ build/layout/core.gds: layout/core.py
 extract: build/layout/core_merged.spice
 
 build/layout/core_merged.spice: build/layout/core.gds build/core/core.spice scripts/merge_fingers.py
-	signoff extract signoff/core.toml core
+	signoff extract -D merged= signoff/core.toml core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice $@
 
 layout-plot: build/layout/core.gds scripts/plot_layout.py

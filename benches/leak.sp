@@ -17,23 +17,24 @@ rstart start_src start 50
 vstop stop_src 0 0
 rstop stop_src stop 50
 
-* Hold the trim at the default code 147, because the host's trim register keeps driving
+* Hold the trim at the default code, because the host's trim register keeps driving
 * the pins in power-down. Each pin reaches only gates on the unpowered rail.
-vtrim_0 trim_0_src 0 {vdd}
+.param trim_code=134
+vtrim_0 trim_0_src 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 rtrim_0 trim_0_src trim_0 50
-vtrim_1 trim_1_src 0 {vdd}
+vtrim_1 trim_1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 rtrim_1 trim_1_src trim_1 50
-vtrim_2 trim_2_src 0 0
+vtrim_2 trim_2_src 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 rtrim_2 trim_2_src trim_2 50
-vtrim_3 trim_3_src 0 0
+vtrim_3 trim_3_src 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rtrim_3 trim_3_src trim_3 50
-vtrim_4 trim_4_src 0 {vdd}
+vtrim_4 trim_4_src 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
 rtrim_4 trim_4_src trim_4 50
-vtrim_5 trim_5_src 0 0
+vtrim_5 trim_5_src 0 {vdd*(floor(trim_code/32)-2*floor(trim_code/64))}
 rtrim_5 trim_5_src trim_5 50
-vtrim_6 trim_6_src 0 0
+vtrim_6 trim_6_src 0 {vdd*(floor(trim_code/64)-2*floor(trim_code/128))}
 rtrim_6 trim_6_src trim_6 50
-vtrim_7 trim_7_src 0 {vdd}
+vtrim_7 trim_7_src 0 {vdd*(floor(trim_code/128)-2*floor(trim_code/256))}
 rtrim_7 trim_7_src trim_7 50
 
 xdut vdd vss en clk start stop ready valid code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
