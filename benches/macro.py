@@ -29,8 +29,9 @@ SOURCE_OHMS = 50
 CLOCK_PERIOD = 5e-9
 EN_RISE = 2e-9
 OUTPUT_LOAD = "5f"
-# ready rises by 32 ns at the slowest corner
-T_START = 40e-9
+# A start 40 ns after enable gave a 0.6 ns code one above that of a start at 80 ns, so the
+# start stays at 80 ns.
+T_START = 80e-9
 PULSE = 0.5e-9
 
 # CPU time of every ngspice run of this bench

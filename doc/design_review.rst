@@ -180,8 +180,9 @@ Review of the first cut and of the trim
    * - F4
      - The logic run of power assumed its pass count.
      - low
-     - Not changed yet.
-     - *pending*
+     - The logic run takes the pass count and the loop delay from the same bench's macro
+       conversion (bit 0's rises), and both runs are judged from the start to the re-arm.
+     - Row ``average_power`` (exists).
    * - F5
      - The hold bench judged static nodes only.
      - low
@@ -198,7 +199,7 @@ Review of the first cut and of the trim
      - A full search at every point broke the CPU budget.
      - high
      - The ring bench runs r at codes 0 and 255, the code for 14 ps by interpolation, and
-       that code.
+       that code. The whole-macro benches take their code from the same search on the core.
      - The CPU that CI prints. The budget is *pending*.
    * - T3
      - A stretching die defeated a search on solved r.
@@ -209,10 +210,12 @@ Review of the first cut and of the trim
      - A held code drifted out of the window at ff.
      - medium
      - ``needs_search`` flags a resolution outside 9 to 19 ps.
-     - Guard-band tests (exist). Rows ``held_code_low_supply`` and ``held_code_high_supply``
-       at tt (exist). The held code over temperature is *pending*.
+     - Guard-band tests (exist). Rows ``held_code_low_supply``, ``held_code_high_supply``,
+       ``held_code_cold`` and ``held_code_hot`` at tt (exist).
    * - T5
      - A trim change could reach a circulating pulse.
      - medium
-     - The trim latch in the control is not built yet. The macro holds a fixed code.
-     - *pending*
+     - The control loads ``trim`` only in OFF and CLEAR1 and clears the ring for two more
+       clocks (10 ns, longer than the slowest loop) before it arms.
+     - The logic bench's latch checks, and row ``trim_change`` at tt, a write during a
+       conversion (exist).

@@ -108,3 +108,26 @@ mirrored so that their tracks face the row as below it, which leaves the pairs w
 The trim LSB grew from 0.3 to 0.375 µm, NAND B fell from β = 0.855 to 0.53 to lift the range
 at ff_hot, and the inverter channel fell from 0.2 to 0.19 µm to give the slow end back the
 loop delay that the wider loads took.
+
+Extracted core twice as costly to simulate
+------------------------------------------
+
+Magic writes every finger of a multi-finger device as a transistor of its own, so the
+extracted core held 556 transistors against the schematic's 276, and each whole-macro pass
+cost about 1.7 times as much as on the schematic (a 0.6 ns conversion at tt took 280 CPU-s
+against 166). The simulation time of the kit's PSP model grows with the number of devices,
+whatever their size. `scripts/merge_fingers.py` now writes the fingers that share all four
+nets back as one device with `ng` fingers, as the schematic gives them, with the diffusion of
+every finger summed, and the configurations sign off on that netlist. Note that the kit's
+model does not treat the two forms alike. An inverter loaded by four separate 1.2 µm NMOS
+loads switched 6% slower than one loaded by a single 4.8 µm device with ng=4 and the same
+total diffusion, and at tt the merged core gives a loop delay about 3% shorter and a shrink
+about 1 ps lower than Magic's netlist.
+
+Sparse solver slow once the selects were driven
+------------------------------------------------
+
+With the trim selects driven by the logic instead of tied to the rails, ngspice's default
+Sparse 1.3 solver spent most of each step factoring the matrix, and a 0.5 ns conversion took
+698 CPU-s. The whole-macro decks and the wake deck now set `.option klu`, which gave the same
+time points, the same code and 162 CPU-s.
