@@ -1,10 +1,8 @@
 * Pulse latch
 
 .subckt pulse_latch start stop arm fired stopped pulse_n vddv vss
-* Each set input is enabled only once that input has been seen low while armed, and stop
-* only once fired is set. An input still high at re-arming, or a late stop while idle,
-* therefore sets nothing, and each arming takes exactly one pulse. Series stacks carry
-* the area and perimeter of their shared diffusion explicitly.
+* Enable each set input only after it is seen low while armed, and stop only after fired,
+* so an input still high at re-arming, or a late stop, sets nothing.
 
 * input inverters for the low-level enables, minimum size
 xpis start_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u

@@ -1,13 +1,8 @@
 * Shrink ring
 
 .subckt ring pulse_n clear_n n8 n9 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss
-* 64 inverting stages. NAND A at n0 couples the pulse in and NAND B at n31 the clear.
-* Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
-* A is slightly wider than its neighbours and B slightly narrower, which adds a fixed
-* shrink that scales with the corner as the random part does. The trim units set the rest.
-* The counter taps n8, and n9, of opposite polarity, carries an equal dummy load.
-
 * NAND A, shrink gate and pulse input
+* Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
 xa n63 pulse_n n0 vddv vss ring_nand beta=1.17
 
 * arc from A to B

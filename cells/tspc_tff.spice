@@ -1,10 +1,7 @@
 * TSPC toggle flip-flop
 
 .subckt tspc_tff clk rst_n q qb vddv vss
-* Reset drives node t high through a PMOS on rst_n and opens the pull-down at xn10, so
-* bit 0 stays 0 however long the wait in ARMED lasts.
-
-* Series stacks carry the area and perimeter of their shared diffusion explicitly.
+* Reset holds node t high and opens the pull-down at xn10, so no node floats in ARMED.
 
 * input stage, transparent while clk is low
 xp1 x t vddv vddv sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u

@@ -1,7 +1,7 @@
 Bench costs
 ===========
 
-The whole-macro benches (convert, sequence, rate, power and hold) simulate the macro on transistors with the logic co-simulated in Icarus and a 20 ps step bound. A whole ``signoff run`` must stay within 150 CPU-minutes of simulation, summed over the rusage of every ngspice run, so that CI ends within 120 minutes on a 2-core machine. This page gives what each bench costs and how its cost was cut without changing what its rows prove.
+The whole-macro benches (convert, sequence, rate and power) simulate the macro on transistors with the logic co-simulated in Icarus and a 20 ps step bound. A whole ``signoff run`` must stay within 150 CPU-minutes of simulation, summed over the rusage of every ngspice run, so that CI ends within 120 minutes on a 2-core machine. This page gives what each bench costs and how its cost was cut without changing what its rows prove.
 
 Where the time goes
 -------------------
@@ -17,7 +17,7 @@ You should follow these rules when you add a case to a whole-macro bench:
 - Every run ends by a count or level condition once its last figure is known. A case that reads one conversion stops when ``valid`` is high. A case that reads more stops at the last rise of ``valid``, which XSPICE flip-flops count (``counters`` in ``benches/macro.py``).
 - A second conversion that must follow the first as closely as the macro allows is started from the rises of ``ready``, not at a fixed time (``Case.follow`` and ``Case.follow_delay``).
 - A figure that one conversion already gives needs no deck of its own. The odd-count figure of convert is taken from the conversions that end on an odd count, and the bench runs its odd-count input only if none does. If that input then gives an even code, the bench fails.
-- Every bench prints ``cpu_minutes`` over all of its ngspice runs, including the logic run of power and both runs of hold.
+- Every bench prints ``cpu_minutes`` over all of its ngspice runs, including its trim search and the logic run of power.
 
 Changes and comparisons
 -----------------------
@@ -50,6 +50,55 @@ Every figure that the rows judge came out the same before and after an adopted c
 - hold at ff_hot gave ``hold_code_error`` 0.
 
 A start 44 ps after ``ready`` rose gave 83 for the second full-scale conversion at ss_cold, 2 codes below the first, and a ``code_error_lsb`` of 3, which fails the ``rate_code`` row. A start 5 ns or 20 ns after ``ready`` gave 85. Note that ``ready`` therefore rises before the macro can convert a full-scale input at full accuracy at ss_cold. The rate bench waits one clock, and the rate figure is still taken at the rise of ``ready``.
+
+Second round, on the drawn core
+-------------------------------
+
+The trim latch, the trim search in every whole-macro bench and the extracted core each raised
+the cost of a pass, so the benches were cut again. Each change below was compared at tt on the
+drawn core with the trim code of its own search (134), except where the table says otherwise.
+
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+Bench      Corner   Change                                                Before  After  Codes before        Codes after         Adopted
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+convert    tt       the five inputs as two chains (0.6, 0.7, 0.9 and      1496    1326   22 29 43 57 65      23 29 43 57 65      yes
+                    1.1, 1.2), each start one clock after ready, and
+                    the first start 40 ns after enable instead of 80
+convert    tt       first start 40 ns after enable instead of 80          195     about  22                  23                  no
+                                                                                  150
+power      tt       logic run at a 100 ps step bound instead of 50 ps     549     425    charge -70.906 fC   charge -70.877 fC   yes
+whole      tt       KLU instead of Sparse 1.3 once the trim selects       698     162    same code           same code           yes
+macro               are driven by the logic
+core       tt       fingers of each extracted device merged into one      280     156    not compared        not compared        yes
+                    device with ng fingers (0.6 ns conversion)
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+
+The chained conversions after the first of each chain gave the codes of separate decks. The
+first conversion of a chain gave 23 with its start 40 ns after enable and 22 with its start at
+80 ns, one code apart, so the start stays at 80 ns and only the chaining was adopted.
+
+The other changes of this round move figures from one bench to another or change what a run
+measures, so their codes were not compared with an older deck:
+
+- The full-scale input runs in convert at ff_hot only. At tt the power run converts full scale
+  against its own references (row ``power_code``), and at ss_cold the rate run does (row
+  ``rate_code``).
+- The rate run is one chain: a full-scale conversion, then Tref and 2Tref, each one clock after
+  ready. It replaces the back-to-back pair and two reference decks. At ss_cold on the schematic
+  core it gave 93, 18 and 50, an error of 0.33 LSB and 1.81 MS/s, in 18.2 CPU-minutes against 35.
+- The power run ends 25 ns after the re-arm. The macro idles armed from there to the next start,
+  and that state repeats every clock, so the current of four armed clocks stands for the rest of
+  the 1 us period. The logic run takes its pass count and loop delay from the macro run.
+- The sequence cases run at trim code 200, where a 0.5 ns input counts about ten passes, and the
+  trim write case goes from 200 to 255.
+- The hold bench was removed, because no node that it watched could lose charge.
+- The convert, rate and power runs each spend one to three CPU-minutes on the trim search of the
+  core, because each of them converts at the code that the search finds.
+
+The merged netlist is not the same model of the core as Magic's. On the same layout at tt it
+gave a loop delay about 3% shorter and a shrink about 1 ps lower, because the kit's model loads
+a node less with one device of four fingers than with four separate devices of the same total
+size and diffusion (6% of a stage delay in a single-stage check).
 
 Cost in CI
 ----------

@@ -8,7 +8,8 @@ enable and a defined wake-up.
 
 A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of
 62 inverters and two NANDs. NAND A is 1.17 times as wide as its neighbours and NAND B
-0.53 times, so the pulse loses a fixed width on every pass without any bias voltage. A TSPC
+0.53 times, so the pulse loses a width on every pass without any bias voltage, and 19
+switched loads, set by the host's `trim[7:0]`, bring that width to about 14 ps on each die. A TSPC
 toggle flip-flop on a ring tap counts the passes until the pulse vanishes, and a 9-bit
 counter on the kit's standard cells holds the upper bits. The interval is
 Tin = r·code + To, where you solve the resolution r and the offset To from the codes of
@@ -27,7 +28,7 @@ two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with `malrit/calibration.py`.
                          │      │ arm         │ TSPC on tap   │ │       │  │
                          │      │  (clear_n)  └──────▲────────┘ │       │  │
                      ┌───▼──────┴───────────────────┴──┐  bit0_n│       │  │
-  clk ──────────────►│ malrit_ctrl + malrit_count      │◄───────┘       │  │
+  clk, trim ────────►│ malrit_ctrl + malrit_count      │◄───────┘       │  │
                      │ sg13g2_stdcell                  ├─code[9:1]──┐   │  │
                      └─────────────────────────────────┘ latch_en   │   │  │
                                                            ┌────────▼───▼──▼─┐
@@ -38,20 +39,66 @@ two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with `malrit/calibration.py`.
 
 ## Getting started
 
-You need ngspice 45, Yosys with read_slang, Icarus Verilog 13 and the IHP SG13G2 kit under
-`$PDK_ROOT` on your PATH, and the `signoff` command, which the project needs for its
-sign-off. Only a run whose last line is `SIGNOFF PASS` is signed
-off. Two commands do all the set-up on a fresh machine:
+You need ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3.11 with pip, and the
+IHP SG13G2 kit. Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` (the Makefile takes
+`/opt/pdk` when it is unset). The project also needs the `signoff` command for its sign-off
+and for the extraction of the drawn core. Only a run whose last line is `SIGNOFF PASS` is
+signed off.
 
 ```
-make demo    # installs the Python packages, builds the logic, converts 0.7, 0.9 and 1.1 ns at tt
-make test    # installs the Python packages and runs the project's tests
+export PDK_ROOT=/opt/pdk
+make setup   # the Python packages of requirements.txt
+make all     # logic netlists, sizing tables, the core schematic, layout and its merged extraction
+make test    # the project's tests
+make demo    # searches the trim code, then converts 0.7, 0.9 and 1.1 ns at tt
 ```
 
-`make demo` runs three whole-macro conversions in parallel (about 5 CPU-minutes each) and
-prints their codes. `bash .ci/run` builds everything, runs the tests, runs
-`signoff run signoff/malrit.toml` whole and prints `signoff/pending`, the list of what is
-not met or not built yet.
+`make demo` uses the schematic of the core. It prints each step as it starts: the trim search
+takes about a CPU-minute, and the three conversions run in parallel for 3 to 5 CPU-minutes
+each, after which it prints their codes. `bash .ci/run` installs what CI needs, builds
+everything, runs the tests, runs `signoff run` on both configurations and prints
+`signoff/pending`, the list of what is not met or not built yet, and the CPU time of the
+sign-off runs.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V supply and ground |
+| en | in | power enable, high to run, asynchronous |
+| clk | in | 200 MHz control clock |
+| start, stop | in | their rising edges bound the interval; any high time of at least 0.3 ns |
+| trim[7:0] | in | shrink trim from the host; latched only while the ring is cleared |
+| ready | out | high while the macro is armed and accepts a start |
+| valid | out | high from the end of a conversion until the next start is seen |
+| code[9:0] | out | pass count, held by the output latch while valid is high |
+| over | out | the count saturated or the stop never came |
+
+Every output is clamped low on VDD while `en` is low. Keep driving `trim` in power-down, as
+a host register does, so that no input floats.
+
+A conversion runs as follows. The control loads `trim` while it is held off, clears the ring
+for two more clocks and raises `ready`, about 30 ns after `en` at the slow corner (wake
+bench). A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
+ends the pulse. The control sees `fired` through a 2-stage synchroniser and samples counter
+bit 1 until five samples in a row agree. The output latch is then transparent for one clock,
+`valid` rises as it closes, and one clock later the ring is cleared for three clocks. The
+trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
+clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
+while a pulse circulates. Each arming takes exactly one pulse. A stop that comes while the
+macro is idle, and an input that is still high when the macro re-arms, are ignored.
+
+The shrink is trimmed on each die. Nineteen trim units, spread over pairs of neighbouring ring
+nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
+the loop delay stays the same at every code. The control decodes `trim` into the units, binary
+in bits 0 to 3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more
+shrink. The default code DEFAULT_CODE gives about 14 ps at tt on the nominal die. You find a
+die's code with `search_trim` in `malrit/calibration.py`, which converts both references at 9
+trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
+no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
+write the returned code before you use the macro. Search again when your routine calibration
+gives a resolution outside 9 to 19 ps (`needs_search`), because a code found at one
+temperature can drift out of the window at the other.
 
 ## Results
 
@@ -101,75 +148,32 @@ work.
 
 The plot is made by `scripts/plot_codes.py` from the convert bench of the same CI run.
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.2 V supply and ground |
-| en | in | power enable, high to run, asynchronous |
-| clk | in | 200 MHz control clock |
-| start, stop | in | their rising edges bound the interval; any high time of at least 0.3 ns |
-| trim[7:0] | in | shrink trim from the host; latched only while the ring is cleared |
-| ready | out | high while the macro is armed and accepts a start |
-| valid | out | high from the end of a conversion until the next start is seen |
-| code[9:0] | out | pass count, held by the output latch while valid is high |
-| over | out | the count saturated or the stop never came |
-
-Every output is clamped low on VDD while `en` is low. Keep driving `trim` in power-down, as
-a host register does, so that no input floats.
-
-A conversion runs as follows. The control loads `trim` while it is held off, clears the ring
-for two more clocks and raises `ready`, about 30 ns after `en` at the slow corner (wake
-bench). A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
-ends the pulse. The control sees `fired` through a 2-stage synchroniser and samples counter
-bit 1 until five samples in a row agree. The output latch is then transparent for one clock,
-`valid` rises as it closes, and one clock later the ring is cleared for three clocks. The
-trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
-clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
-while a pulse circulates. Each arming takes exactly one pulse. A stop that comes while the
-macro is idle, and an input that is still high when the macro re-arms, are ignored.
-
-The shrink is trimmed on each die. Nineteen trim units, spread over pairs of neighbouring ring
-nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
-the loop delay stays the same at every code. The control decodes `trim` into the units, binary
-in bits 0 to 3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more
-shrink. The default code DEFAULT_CODE gives about 14 ps at tt on the nominal die. You find a
-die's code with `search_trim` in `malrit/calibration.py`, which converts both references at 9
-trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
-no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
-write the returned code before you use the macro. Search again when your routine calibration
-gives a resolution outside 9 to 19 ps (`needs_search`), because a code found at one
-temperature can drift out of the window at the other.
-
 ## Benches
 
 Each bench prints its figures as `name = value` and its CPU time. Decks feed every input
 and the clock through 50 ohm with 50 ps edges and load each block with its next stage.
 
-| Bench | Circuit | Figures | Corners | CPU |
-|---|---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, resolution_untrimmed_ps, loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 3 runs a deck, 18 decks; about 100 s a deck on a loaded machine, wall time |
-| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 1.2 CPU-min |
-| convert | whole macro, 0.6, 0.7, 0.9, 1.1, 1.2 and 2 ns, one odd-count input | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner | 175 CPU-min (3 corners, 7 decks each) |
-| sequence | whole macro, start or stop held long, a late stop, inputs held high for 250 ns | code errors against a plain 0.5 ns conversion, false starts | tt | 9.0 CPU-min (5 decks, first-cut ring) |
-| rate | whole macro, two 2 ns conversions, the second one clock after `ready`, and the two references | rate_msps, code_error_lsb | ss_cold | 21.3 CPU-min (3 decks, first-cut ring) |
-| power | whole macro over one 1 us period with a 2 ns input, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 54 CPU-min (4 decks) |
-| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 14 CPU-min (3 runs) |
-| leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.2 CPU-min |
-| hold | pulse latch, core and counter, 20 us and 20 ns in ARMED, 0.5 ns input | hold_code_error | ff_hot | 5.9 CPU-min (2 decks, trimmed ring, loaded machine) |
-| logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | under 1 s |
+| Bench | Circuit | Figures | Corners |
+|---|---|---|---|
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, resolution_untrimmed_ps, loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt |
+| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1 and 1.2 ns in another, 2 ns at ff, an odd-count input only if no conversion ends odd | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner |
+| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt |
+| rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold |
+| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt |
+| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner |
+| leak | whole macro, en low | idd_na, settling_pct | ff_hot |
+| logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none |
 
-The logic of convert, sequence, rate and the macro run of power runs in Icarus through
-ngspice's `d_cosim`, because a conversion with the logic on transistors takes far longer
-than the 20 CPU-minutes planned for it. A trial of the power deck with the logic on
-transistors, run by hand on a loaded machine, took 11.6 CPU-minutes for the first 130 ns of
-its 1 us period. The synthesised gate netlist is co-simulated, with a kit `sg13g2_buf_1` at
-every boundary and every bridge delay set to 20 ps. The wake and leak benches and the logic
-run of power use the kit's transistor netlists of the standard cells. The power figure adds
-the logic run's supply current to the macro run's, so the boundary buffers of the macro run
-are counted as well. The CPU times are those of the same CI run, summed over each bench's
-runs. That run took 59 minutes in `signoff run` on 8 cores, about twice the 30 minutes
-aimed at, with the two full-scale conversions of rate at ss_cold as its longest deck.
+The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
+conversion with the logic on transistors takes far longer. The synthesised gate netlist is
+co-simulated, with a kit `sg13g2_buf_1` at every boundary and every bridge delay set to
+20 ps. The wake and leak benches and the logic run of power use the kit's transistor
+netlists of the standard cells. The power figure adds the logic run's supply current to the
+macro run's, so the boundary buffers of the macro run are counted as well. Every bench
+simulates the drawn core's extracted netlist, with the fingers of each device merged
+(`make extract`). doc/bench_costs.rst gives what each bench costs and how its cost was cut.
 
 ## Core layout
 
