@@ -103,19 +103,26 @@ size and diffusion (6% of a stage delay in a single-stage check).
 Cost in CI
 ----------
 
-==========  =======  ==============  ==============
-Bench       Corner   CPU-min before  CPU-min after
-==========  =======  ==============  ==============
-convert     tt       25.6            25.6
-convert     ss_cold  not measured    not measured
-convert     ff_hot   not measured    not measured
-sequence    tt       16.2            9.0
-rate        ss_cold  27.0            21.3
-power       tt       25.0            25.8
-hold        ff_hot   4.3             2.4
-==========  =======  ==============  ==============
+The ``.ci/run`` of commit 686c17a on a fresh clone, on 8 cores loaded to about 12 runs, took
+220 CPU-minutes for both sign-off runs, as the shell's ``times`` printed it (268 before this
+round). The benches' own ``cpu_minutes`` of that run, on the drawn core:
 
-At ss_cold and ff_hot the convert decks are unchanged, and one deck is saved at a corner where a conversion ends on an odd count. The CI run that recorded the README's figures gave 77 CPU-minutes for convert over the three corners. Together the whole-macro benches come to about 136 CPU-minutes, well above the 90 CPU-minutes that the trim searches, the extracted core and the model leave for them.
+==========  =======  =======  ===================================================
+Bench       Corner   CPU-min  Decks
+==========  =======  =======  ===================================================
+convert     tt       28       trim search, two chains
+convert     ss_cold  23.9     trim search, two chains
+convert     ff_hot   42.8     trim search, two chains, the second with 2 ns
+rate        ss_cold  20.8     trim search, one chain of three conversions
+power       tt       36.7     trim search, the period, two references, the logic
+sequence    tt       20.2     seven decks at code 200
+held        tt       3.05     trim search, two temperatures
+==========  =======  =======  ===================================================
+
+The ring, supply, wake and leak decks and the core's own run make up the rest. The
+rusage of a loaded machine runs about 25% above that of an idle one for the same deck (a
+0.6 ns reference took 156 CPU-s alone and 194 CPU-s in CI), so on a 2-core machine the run is
+expected to take somewhat less than the 110 minutes that 220 CPU-minutes give.
 
 How the runs were made
 ----------------------

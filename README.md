@@ -102,51 +102,40 @@ temperature can drift out of the window at the other.
 
 ## Results
 
-The ring was resized and trimmed after the CI run that the table below comes from. The ring
-rows of the trimmed ring, from `signoff sim` runs of the `ring` and `supply` benches on the
-schematic at every corner while it was designed, are:
-
-| Row | Limit | Result (bench, corner) |
-|---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.87 to 14.53 ps (ring, tt, ss_cold, ff_hot) |
-| Trim range, r at code 0 and 255 | 7 ps less and 21 ps more than 3.5 sigma of the corner's untrimmed seeds: tt (8.74 ps) -23.6 and 51.6 ps, ss_cold (12.9 ps) -38.2 and 66.2 ps, ff_hot (7.14 ps) -18.0 and 46.0 ps | -51.3 and 58.8 ps at tt -40 C, -62.1 and 77.4 ps at ss_cold -40 C, -45.1 and 51.0 ps at ff_hot -40 C (ring) |
-| Mean trim step | at most 2 ps | 0.43 ps at tt -40 C to 0.69 ps at ss_cold 85 C (ring) |
-| Change in resolution from 1.08 to 1.32 V at the code found at 1.2 V | at most 30% | 11.9%, 15.1 and 13.4 ps (supply, tt) |
-| Loop delay at code 0 and 255 | 2.6 to 6.5 ns | 2.75 ns at ff_hot -40 C to 6.08 ns at ss_cold 85 C (ring) |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.3 to 14.7 ps at tt on the extracted core, sigma over mean 5.4% against the 5% stretch row, untrimmed 7.3 to 47.1 ps with sigma 10.5 ps (ring, tt) |
-
-The seeds were also run at ss_cold and ff_hot by `signoff sim`, which sets the untrimmed sigma of each corner's trim range row; CI runs them at tt only. At the default code, convert at tt gave codes 26, 34, 48, 62, 69 and 127 for 0.6 to 2 ns, an error of 0.83 LSB and a calibrated 13.95 ps, and power at tt gave 0.408 mW (0.287 analog, 0.121 logic). These runs were made on a loaded machine, so their CPU times (51 and 53 CPU-minutes) run high. The `.ci/run` of commit 168473f on a fresh clone ended `SIGNOFF OPEN` for both configurations, with only the pending rows failing. It gave these rows at every corner: single-shot error 0.83, 0.33 and 0.5 LSB (convert at tt, ss_cold and ff_hot, calibrated r 13.95, 18.75 and 15.38 ps at the default code), 1.81 MS/s (rate, ss_cold), 0.408 mW (power, tt), wake-up 19.3 to 24.6 ns, 214 nA in power-down (leak, ff_hot). It took 268 CPU-minutes, over the budget of 150, which stays pending.
-
-The figures below come from one CI run of `.ci/run` on a fresh clone of commit fbe343b,
-read from `build/signoff/malrit/spec` (bench, corner). Every transistor figure is
-from the schematic with estimated wire loads, because the core is not drawn yet. The last
-line of that run is `SIGNOFF OPEN`: what is missed or not built stands in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 686c17a (8
+cores, 52 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
+transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
+merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF FAIL`
+because three rows of the drawn core were missed and not yet listed. They now stand in
+`signoff/pending` with their figures, and the core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
-| Resolution, every corner at -40 and 85 C | 7 to 21 ps | 10.2 and 13.9 ps (ring, tt); 20.1 and 23.7 ps (ring, ss_cold); 6.57 and 10.8 ps (ring, ff_hot) | missed, pending |
-| Change in resolution from 1.08 to 1.32 V | at most 30% | 30.9% (supply, tt) | missed, pending |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 LSB (convert, tt); 1.0 LSB (convert, ss_cold); 0.67 LSB (convert, ff_hot) | met |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.86 MS/s (rate, ss_cold) | met |
-| Wake-up from enable to ready | at most 50 ns | 24.4 ns (wake, tt); 24.6 ns (wake, ss_cold); 19.3 ns (wake, ff_hot) | met |
-| Power-down current, ff at 85 C | at most 500 nA | 213 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.302 mW, of which 0.121 mW logic (power, tt) | met |
-| Codes rise monotonically at typical | step at least 1 | 9 (convert, tt) | met |
-| Codes rise monotonically at every corner | step at least 1 | 5 (convert, ss_cold); 9 (convert, ff_hot) | met |
-| Loop delay, every corner at -40 and 85 C | at least 2.4 ns | 2.98 ns at ff -40 C to 6.60 ns at ss 85 C (ring) | met |
-| Model against the ring | within 10% | the model is not built | pending |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 11.49 to 15.55 ps (ring) | met |
+| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 34.2%, 17.17 and 12.42 ps (supply, tt) | missed, pending |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 1 LSB over the three corners (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.61 MS/s (rate, ss_cold) | met |
+| Wake-up from enable to ready | at most 50 ns | 29.3 to 34.6 ns (wake) | met |
+| Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.380 mW (power, tt) | met |
+| Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
+| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.66 to 6.09 ns (ring) | met |
+| Trim range, r at code 0 and 255 | tt -23.6 and 51.6 ps, ss_cold -38.2 and 66.2 ps, ff_hot -18.0 and 46.0 ps | tt -39.3 and 59.2 ps, ss_cold -44.5 and 81.1 ps, ff_hot -36.0 and 50.3 ps, worst of both temperatures (ring) | met |
+| Mean trim step | at most 2 ps | 0.34 to 0.61 ps (ring) | met |
+| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 11.82, 19.15, 17.17 and 12.42 ps (held, supply, tt) | met |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.78 to 13.96 ps (ring, tt) | met |
+| Full-scale code on the calibrated line | within 1.5 LSB | 1 LSB (convert, ff_hot); 3.33 LSB (power, tt); 4 LSB (rate, ss_cold) | missed at tt and ss_cold, pending |
+| Sequence cases and the trim write during a conversion | 0 errors | 0 (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
+| Model against the ring, code noise | within 10%, at most 0.5 LSB | the model is not built | pending |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
-| rms code noise at full scale (stretch) | at most 0.5 LSB | the model is not built | not measured |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 0.81 (ring, tt, sample standard deviation of the 12 seed values over their mean, 15.5 ps) | missed, recorded |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 2.9% after the search (ring, tt); untrimmed sigma 10.5 ps in a separate run | met |
+| Core area (stretch) | none | 9997 um2 (bounding box of core) | measured |
 
-One of the 12 mismatch seeds stretches the pulse (-6.2 ps) instead of shrinking it, which
-confirms the analysis of the random shrink in the plan. Sizing for it is part of the corners
-work.
-
-![Codes against interval](doc/plots/codes.png)
-
-The plot is made by `scripts/plot_codes.py` from the convert bench of the same CI run.
+Both sign-off runs took 220 CPU-minutes, against the budget of 150, which stays pending.
+The full-scale codes lie above the line of the two references at tt and ss_cold, while the
+inputs from 0.7 to 1.1 ns lie on it within 1 LSB, so the shrink of the drawn core falls for
+pulses wider than about 1.2 ns. That, and the supply row, are the next work on the core.
 
 ## Benches
 
@@ -196,16 +185,21 @@ are Metal3 straps at both sides.
 You size a trim unit's drivers with `DRIVER_N` and `DRIVER_P`, and the script places the
 bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
-corner and both temperature ends. A run on commit b92284a ended `SIGNOFF PASS` in 19
-CPU-minutes:
+corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
+device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
+count. The core's run in the CI run of commit 686c17a ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 14.36 / 15.47 | 14.24 / 11.56 | 13.78 / 15.02 |
-| Code found | 137 / 123 | 116 / 106 | 144 / 127 |
-| r at code 0 and 255 (ps) | -39.3, 60.2 / -47.5, 79.8 | -43.4, 82.8 / -50.6, 104.5 | -35.0, 51.7 / -41.9, 70.3 |
-| Mean trim step (ps) | 0.39 / 0.50 | 0.49 / 0.61 | 0.34 / 0.44 |
-| Loop delay at code 0 and 255 (ns) | 3.75, 3.80 / 4.33, 4.39 | 5.62, 5.68 / 6.23, 6.31 | 2.75, 2.79 / 3.26, 3.31 |
+| Resolution after the trim search (ps) | 13.47 / 14.67 | 15.55 / 11.49 | 13.90 / 13.92 |
+| Code found | 138 / 126 | 119 / 110 | 148 / 130 |
+| r at code 0 and 255 (ps) | -39.3, 59.2 / -49.0, 78.2 | -44.5, 81.1 / -52.9, 102.2 | -36.0, 50.3 / -43.4, 69.4 |
+| Loop delay at code 0 and 255 (ns) | 3.63, 3.68 / 4.18, 4.24 | 5.41, 5.48 / 6.01, 6.09 | 2.66, 2.70 / 3.15, 3.21 |
+
+With Magic's netlist finger by finger, the loop delay was about 3% longer and r about 1 ps
+higher (commit b92284a, r at code 0 and 255 at tt -40 C of -39.3 and 60.2 ps, loop 3.75 and
+3.80 ns), because the kit's model loads a node more with four separate fingers than with one
+device of four fingers.
 
 The core measures 156.2 by 64.0 um (9997 um2) and carries 957 fF of extracted wiring. A ring
 node without a trim unit carries 3.2 to 4.0 fF and a node with one 5.2 to 7.2 fF, and the two
@@ -223,9 +217,9 @@ it the wiring of the TSPC clock inputs.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file; `ring`, `core` and `malrit` only instantiate |
 | layout/ | the gdstk script of the ring core |
-| rtl/ | control and counter in SystemVerilog |
-| benches/ | ngspice decks and the command benches of the whole macro |
+| rtl/ | control, counter and trim latch in SystemVerilog |
+| benches/ | ngspice decks, the held-code bench and the command benches of the whole macro |
 | malrit/ | calibration and bench measurements, product code with tests in tests/ |
-| scripts/ | sizing tables, logic synthesis and SPICE export, plots |
+| scripts/ | sizing tables, logic synthesis and SPICE export, the finger merge of the extracted core, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and sizing tables |
+| doc/ | design review, design failures, bench costs and sizing tables |
