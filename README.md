@@ -120,7 +120,7 @@ because three rows of the drawn core were missed and not yet listed. They now st
 | Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.380 mW (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
 | Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.66 to 6.09 ns (ring) | met |
-| Trim range, r at code 0 and 255 | tt -23.6 and 51.6 ps, ss_cold -38.2 and 66.2 ps, ff_hot -18.0 and 46.0 ps | tt -39.3 and 59.2 ps, ss_cold -44.5 and 81.1 ps, ff_hot -36.0 and 50.3 ps, worst of both temperatures (ring) | met |
+| Trim range, r at code 0 and 255 | tt -23.6 and 51.6 ps, ss_cold -38.2 and 66.2 ps, ff_hot -18.0 and 46.0 ps | tt -39.3 and 59.2 ps, ss_cold -44.5 and 81.1 ps, ff_hot -36.0 and 50.3 ps, worst of both temperatures (ring) | met against limits from the schematic's seeds; the drawn core's wider spread at ff_hot is pending |
 | Mean trim step | at most 2 ps | 0.34 to 0.61 ps (ring) | met |
 | Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 11.82, 19.15, 17.17 and 12.42 ps (held, supply, tt) | met |
 | 12 mismatch seeds after their own search | 7 to 21 ps each | 12.78 to 13.96 ps (ring, tt) | met |
