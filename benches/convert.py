@@ -4,8 +4,8 @@
 import os
 import sys
 
-from macro import (PULSE, ROOT, T_START, Case, conversion, conversion_time, corner, find_trim, reads, report_cpu,
-                   run_all)
+from macro import (PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, reads,
+                   report_cpu, run_all)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import code_steps, error_lsb, solve  # noqa: E402
@@ -19,8 +19,6 @@ CHECKED = [0.7e-9, 0.9e-9, 1.1e-9]
 # The power run converts full scale at tt and the rate run at ss, each against its own
 # calibration, so this bench adds the full-scale input at ff only.
 FULL_SCALE = {"ff": 2.0e-9}
-# a start within 50 ps of ready lost codes at ss_cold, so each chained start waits one clock
-FOLLOW_DELAY = 5e-9
 # an input that ends mid-way in an odd count at each process, from this bench's own line
 ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
@@ -39,13 +37,6 @@ TRIM_WRITE = 3e-9
 
 def intervals(process):
     return INTERVALS + ([FULL_SCALE[process]] if process in FULL_SCALE else [])
-
-
-def chain(name, inputs, process):
-    """Conversions in one deck, each started one clock after ready rises again."""
-    return Case(name, [(T_START, PULSE)], [(T_START + inputs[0], PULSE)], reads=len(inputs),
-                stop_at=T_START + sum(conversion_time(t, process) for t in inputs),
-                follow=inputs[1:], follow_delay=FOLLOW_DELAY)
 
 
 def main_cases(process):
@@ -78,9 +69,9 @@ def sequence_cases(process, vdd):
         f"meas tran valid_low min v(valid) from=$&valid_1 to={held.stop_at - 1e-9:.6g}",
     ]
 
-    trim_change = Case("trim_change", [(T_START, PULSE)], [(T_START + interval, PULSE)], reads=2,
-                       trim=SEQUENCE_TRIM, stop_at=T_START + 2 * conversion_time(interval, process), follow=[interval],
-                       follow_delay=FOLLOW_DELAY, trim_change=(T_START + TRIM_WRITE, NEW_TRIM))
+    trim_change = chain("trim_change", [interval, interval], process)
+    trim_change.trim = SEQUENCE_TRIM
+    trim_change.trim_change = (T_START + TRIM_WRITE, NEW_TRIM)
     moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
     trim_change.extra_saves = [f"v(trim_{moved})"]
     trim_change.extra_measures = [

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from macro import ROOT, corner, find_trim, levels, probe, report_cpu, spice
+from macro import ROOT, core_deck, corner, find_trim, report_cpu, spice
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import parse_figures  # noqa: E402
@@ -18,14 +18,7 @@ def held_deck(header, netlist, temp, code):
     """The ring bench's core and stimulus at one temperature, at a fixed trim code."""
     bench = (ROOT / "benches/ring.sp").read_text()
     circuit = bench[:bench.index(".control")].splitlines()
-    body = [line for line in circuit[1:] if not line.startswith(".include $ROOT/cells/")]
-    return "\n".join([
-        f"* Malrit held code {code} at {temp} C",
-        f".include {header}",
-        f".temp {temp}",
-        f".include {netlist}",
-        *levels(netlist, ("ring", "core")),
-        *body,
+    control = [
         f".param code={code}",
         ".control",
         "set num_threads=1",
@@ -39,7 +32,10 @@ def held_deck(header, netlist, temp, code):
         "rusage time",
         ".endc",
         ".end",
-    ]).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16")) + "\n"
+    ]
+    # a .temp line after the header's replaces the corner's temperature
+    text = "\n".join([circuit[0], f".temp {temp}", *circuit[1:], *control])
+    return core_deck(header, netlist, text, f"* Malrit held code {code} at {temp} C")
 
 
 def main():

@@ -33,6 +33,8 @@ OUTPUT_LOAD = "5f"
 # start stays at 80 ns.
 T_START = 80e-9
 PULSE = 0.5e-9
+# a start within 50 ps of ready lost codes at ss_cold, so each chained start waits one clock
+FOLLOW_DELAY = 5e-9
 
 # CPU time of every ngspice run of this bench
 CPU_SECONDS = []
@@ -95,6 +97,13 @@ def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start
     """One conversion of the given interval, with the run long enough for it."""
     return Case(name, [(start, start_high)], [(start + interval, stop_high)],
                 stop_at=start + conversion_time(interval, process))
+
+
+def chain(name, inputs, process):
+    """Conversions in one deck, each started one clock after ready rises again."""
+    return Case(name, [(T_START, PULSE)], [(T_START + inputs[0], PULSE)], reads=len(inputs),
+                stop_at=T_START + sum(conversion_time(t, process) for t in inputs),
+                follow=inputs[1:], follow_delay=FOLLOW_DELAY)
 
 
 def conversion_time(interval, process):
@@ -246,10 +255,9 @@ def counters(case):
             ]
         starts = " ".join(f"d_start_{index}" for index in range(1, len(case.follow) + 1))
         stops = " ".join(f"d_stop_{index}" for index in range(1, len(case.follow) + 1))
+        # d_or takes two inputs or more, so a single follow goes through a buffer
         gather = "edge_or" if len(case.follow) > 1 else "edge_copy"
-        if len(case.follow) == 1:
-            starts, stops = starts.strip(), stops.strip()
-        else:
+        if len(case.follow) > 1:
             starts, stops = f"[{starts}]", f"[{stops}]"
         lines += [
             f"astart_any {starts} d_start {gather}",
@@ -339,14 +347,20 @@ def report_cpu():
     print(f"cpu_minutes = {sum(CPU_SECONDS) / 60:.3g}", flush=True)
 
 
+def core_deck(header, netlist, bench, title=None):
+    """A deck of the core alone from a ring deck's text, with the corner's models and cells."""
+    lines = bench.splitlines()
+    body = [line for line in lines[1:] if not line.startswith(".include $ROOT/cells/")]
+    text = "\n".join([title or lines[0], f".include {header}", f".include {netlist}",
+                      *levels(netlist, ("ring", "core"))] + body) + "\n"
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    return text.replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16"))
+
+
 def find_trim():
     """Trim code for 14 ps on the core alone, by the ring bench's own search."""
     _, _, header, netlist = corner()
-    bench = (ROOT / "benches/ring.sp").read_text().splitlines()
-    body = [line for line in bench[1:] if not line.startswith(".include $ROOT/cells/")]
-    text = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels(netlist, ("ring", "core"))]
-                     + body).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n"
-    text = text.replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16"))
+    text = core_deck(header, netlist, (ROOT / "benches/ring.sp").read_text())
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro")) / "trim_search"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "trim_search.sp"

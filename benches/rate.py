@@ -3,7 +3,7 @@
 
 import sys
 
-from macro import PULSE, ROOT, T_START, Case, conversion_time, corner, find_trim, reads, report_cpu, run_all
+from macro import FOLLOW_DELAY, ROOT, T_START, chain, corner, find_trim, reads, report_cpu, run_all
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -11,8 +11,6 @@ from malrit.measure import parse_figures, rate_msps  # noqa: E402
 
 FULL_SCALE = 2e-9
 REFERENCES = [0.6e-9, 1.2e-9]
-# a start within 50 ps of ready lost 2 codes at ss_cold, so each following start waits one clock
-SECOND_START_DELAY = 5e-9
 
 
 def main():
@@ -21,25 +19,23 @@ def main():
     # A full-scale conversion, then the two references, each one clock after ready rises
     # again. The references calibrate the full-scale code, so a re-arm that leaves
     # anything behind moves the line as well as the code.
-    chain = Case("chain", [(T_START, PULSE)], [(T_START + FULL_SCALE, PULSE)], reads=3,
-                 stop_at=T_START + sum(conversion_time(t, process) for t in [FULL_SCALE] + REFERENCES),
-                 follow=REFERENCES, follow_delay=SECOND_START_DELAY)
-    chain.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2",
+    conversions = chain("chain", [FULL_SCALE] + REFERENCES, process)
+    conversions.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2",
                             f"meas tran second_start when v(start)={vdd / 2} rise=2"]
-    chain.extra_saves = ["v(start)"]
-    chain.trim = find_trim()
+    conversions.extra_saves = ["v(start)"]
+    conversions.trim = find_trim()
 
-    (_, text, _), = run_all([chain], 1)
-    results = reads(chain, text, vdd)
+    (_, text, _), = run_all([conversions], 1)
+    results = reads(conversions, text, vdd)
     (full_scale, _), (reference, _), (reference2, _) = results
     overs = sum(over for _, over in results)
     calibration = solve(reference, reference2)
     worst, _ = error_lsb(calibration, [full_scale], [FULL_SCALE])
     edges = parse_figures(text, ["ready_again", "second_start"])
     ready, second = edges["ready_again"], edges["second_start"]
-    if not 0 < second - ready - SECOND_START_DELAY < 1e-9:
+    if not 0 < second - ready - FOLLOW_DELAY < 1e-9:
         raise SystemExit(f"error: the second start came {(second - ready) * 1e9:.3g} ns after ready, "
-                         f"not {SECOND_START_DELAY * 1e9:.3g} ns")
+                         f"not {FOLLOW_DELAY * 1e9:.3g} ns")
 
     print(f"codes_full_scale = {full_scale}")
     print(f"code_reference = {reference}")
