@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from macro import (CLOCK_PERIOD, EDGE, EN_RISE, LOGIC, PULSE, ROOT, SOURCE_OHMS, STDCELL, T_START, TRIM_PINS,
-                   Case, conversion, corner, find_trim, pwl, reads, report_cpu, run_all, spice)
+                   Case, conversion, corner, find_trim, pwl, reads, report_cpu, run_all, spice, trim_sources)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -69,8 +69,7 @@ def logic_deck(vdd, header, netlist, passes, loop, stop_at, code):
     edges.append((stop_at, edges[-1][1]))
     bit0_n = " ".join(f"{t:.6g} {v:.6g}" for t, v in edges)
     measures = "\n".join(window_measures(vdd))
-    pins = "\n".join(f"v{pin} {pin}_src 0 {vdd if code >> bit & 1 else 0}\n"
-                     f"r{pin} {pin}_src {pin} {SOURCE_OHMS}" for bit, pin in enumerate(TRIM_PINS))
+    pins = "\n".join(trim_sources(Case("logic", [], [], trim=code), vdd, stop_at))
     return f"""* Malrit logic power at tt
 .include {header}
 .include {netlist}
