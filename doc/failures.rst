@@ -131,3 +131,21 @@ With the trim selects driven by the logic instead of tied to the rails, ngspice'
 Sparse 1.3 solver spent most of each step factoring the matrix, and a 0.5 ns conversion took
 698 CPU-s. The whole-macro decks and the wake deck now set `.option klu`, which gave the same
 time points, the same code and 162 CPU-s.
+
+Supply sensitivity lost on the drawn core
+-----------------------------------------
+
+On the drawn core the change in resolution from 1.08 to 1.32 V at tt was 34.2% (17.17 and
+12.42 ps), against 11.9% on the schematic. NAND B had been narrowed from β = 0.855 to 0.53 to
+lift the trim range at ff_hot, so more of r came from the NAND inhomogeneity, which tracks the
+supply, and less from the trim loads, which do not. A trial copy at β = 0.855 gave 16.9% but
+fell 0.15 ps short of the range at ff_hot, -40 C. Not fixed yet; the range must come from trim
+strength instead.
+
+Full-scale codes above the line of the references
+-------------------------------------------------
+
+On the drawn core the 2 ns code was 103 at ss_cold against 99 on the line of Tref and 2Tref,
+and 3.33 LSB off at tt, while 0.7 to 1.1 ns lay on the line within 1 LSB. The shrink per pass
+appears to fall for pulses wider than about 1.2 ns (15.5 ps on the ring bench's 1.6 ns pulse
+against 16.7 ps calibrated at ss_cold). The cause is not found yet.
