@@ -11,12 +11,12 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds clean
 
 all: logic tables core layout extract
 
 # The core as one schematic, for its own configuration
-CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/tspc_tff.spice \
+CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/shrink_load.spice cells/tspc_tff.spice \
 	cells/ring.spice cells/core.spice
 
 core: build/core/core.spice
@@ -95,6 +95,16 @@ blocks:
 	    || { echo "$$bench at $$corner failed, see $$run/$$bench.log"; exit 1; }; \
 	  grep -E '^[a-z_]+ = |^Total analysis time' $$run/$$bench.log; \
 	done; done
+
+# Untrimmed spread of the 12 mismatch seeds of the drawn core at the slow and fast corners, from
+# which the trim range rows take their sigma; each seed runs the ring bench's own search. About
+# 70 CPU-minutes, outside CI.
+seeds: extract
+	@set -e; for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/core.toml ring --corner $$corner --samples 12 > build/seeds_$$corner.log 2>&1 \
+	    || { echo "seeds at $$corner failed, see build/seeds_$$corner.log"; exit 1; }; \
+	  $(PYTHON) scripts/seed_spread.py build/signoff/core.sim.ring/spec/ring $$corner; \
+	done
 
 # Project tests
 test: setup

@@ -3,7 +3,7 @@
 .subckt ring pulse_n clear_n n8 n9 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss
 * NAND A, shrink gate and pulse input
 * Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
-xa n63 pulse_n n0 vddv vss ring_nand beta=1.17
+xa n63 pulse_n n0 vddv vss ring_nand beta=1 $ as its neighbours, so the NANDs add almost no shrink
 
 * arc from A to B
 x1 n0 n1 vddv vss ring_inv
@@ -38,7 +38,7 @@ x29 n28 n29 vddv vss ring_inv
 x30 n29 n30 vddv vss ring_inv
 
 * NAND B, shrink gate and clear input
-xb n30 clear_n n31 vddv vss ring_nand beta=0.53 $ narrower than first drawn, to centre the range at ff
+xb n30 clear_n n31 vddv vss ring_nand beta=1 $ as its neighbours, so the NANDs add almost no shrink
 
 * arc from B to A
 x32 n31 n32 vddv vss ring_inv
@@ -77,24 +77,30 @@ x63 n62 n63 vddv vss ring_inv
 * Trim units, one on each of 19 pairs of neighbouring nodes spread round the ring, so that
 * no node carries more than one unit. Units 0 to 3 are the binary bits and 4 to 18 the
 * thermometer of the upper bits, each worth 16 of unit 0.
-xt0 n1 n2 sel_0 vddv vss trim_unit w=0.375u ng=1 $ LSB widened for the extracted wiring
-xt1 n3 n4 sel_1 vddv vss trim_unit w=0.75u ng=1
-xt2 n5 n6 sel_2 vddv vss trim_unit w=1.5u ng=1
-xt3 n13 n14 sel_3 vddv vss trim_unit w=3.0u ng=2
-xt4 n15 n16 sel_4 vddv vss trim_unit w=6.0u ng=4
-xt5 n19 n20 sel_5 vddv vss trim_unit w=6.0u ng=4
-xt6 n21 n22 sel_6 vddv vss trim_unit w=6.0u ng=4
-xt7 n23 n24 sel_7 vddv vss trim_unit w=6.0u ng=4
-xt8 n27 n28 sel_8 vddv vss trim_unit w=6.0u ng=4
-xt9 n33 n34 sel_9 vddv vss trim_unit w=6.0u ng=4
-xt10 n37 n38 sel_10 vddv vss trim_unit w=6.0u ng=4
-xt11 n39 n40 sel_11 vddv vss trim_unit w=6.0u ng=4
-xt12 n43 n44 sel_12 vddv vss trim_unit w=6.0u ng=4
-xt13 n45 n46 sel_13 vddv vss trim_unit w=6.0u ng=4
-xt14 n47 n48 sel_14 vddv vss trim_unit w=6.0u ng=4
-xt15 n51 n52 sel_15 vddv vss trim_unit w=6.0u ng=4
-xt16 n53 n54 sel_16 vddv vss trim_unit w=6.0u ng=4
-xt17 n57 n58 sel_17 vddv vss trim_unit w=6.0u ng=4
-xt18 n59 n60 sel_18 vddv vss trim_unit w=6.0u ng=4
+xt0 n1 n2 sel_0 vddv vss trim_unit w=0.15u ng=1 $ LSB, so 255 codes span 3.5 sigma each side at ss -40 C
+xt1 n3 n4 sel_1 vddv vss trim_unit w=0.3u ng=1
+xt2 n5 n6 sel_2 vddv vss trim_unit w=0.6u ng=1
+xt3 n13 n14 sel_3 vddv vss trim_unit w=1.2u ng=1
+xt4 n15 n16 sel_4 vddv vss trim_unit w=2.4u ng=2
+xt5 n19 n20 sel_5 vddv vss trim_unit w=2.4u ng=2
+xt6 n21 n22 sel_6 vddv vss trim_unit w=2.4u ng=2
+xt7 n23 n24 sel_7 vddv vss trim_unit w=2.4u ng=2
+xt8 n27 n28 sel_8 vddv vss trim_unit w=2.4u ng=2
+xt9 n33 n34 sel_9 vddv vss trim_unit w=2.4u ng=2
+xt10 n37 n38 sel_10 vddv vss trim_unit w=2.4u ng=2
+xt11 n39 n40 sel_11 vddv vss trim_unit w=2.4u ng=2
+xt12 n43 n44 sel_12 vddv vss trim_unit w=2.4u ng=2
+xt13 n45 n46 sel_13 vddv vss trim_unit w=2.4u ng=2
+xt14 n47 n48 sel_14 vddv vss trim_unit w=2.4u ng=2
+xt15 n51 n52 sel_15 vddv vss trim_unit w=2.4u ng=2
+xt16 n53 n54 sel_16 vddv vss trim_unit w=2.4u ng=2
+xt17 n57 n58 sel_17 vddv vss trim_unit w=2.4u ng=2
+xt18 n59 n60 sel_18 vddv vss trim_unit w=2.4u ng=2
+
+* Fixed units on four node pairs with no trim unit: they centre the trim range near 14 ps at tt
+xf0 n11 n12 vddv vss shrink_load w=5u ng=4
+xf1 n25 n26 vddv vss shrink_load w=5u ng=4
+xf2 n41 n42 vddv vss shrink_load w=5u ng=4
+xf3 n49 n50 vddv vss shrink_load w=5u ng=4
 
 .ends ring

@@ -1,4 +1,4 @@
-* Inhomogeneous ring NAND
+* Ring NAND
 
 .subckt ring_nand a b y vddv vss beta=1
 * beta scales the gate against its ring neighbours and sets the sign and size of its shrink

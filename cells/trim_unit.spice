@@ -10,14 +10,14 @@
 
 * Drive the load controls locally
 * Each ring edge pushes the channel charge of a load into its control. A weak driver lets the
-* control follow the edge, and the trim then tracks the supply (31% from 1.08 to 1.32 V with
-* minimum drivers against 9% with these), so each driver scales with its load.
-xsel_n sel_n sel vss vss sg13_lv_nmos w={0.6*w} l=0.13u ng={ng} $ holds sel_n within a few mV
-xsel_p sel_n sel vddv vddv sg13_lv_pmos w={1.2*w} l=0.13u ng={ng} $ holds sel_n within a few mV
-xfree_n free sel_n vss vss sg13_lv_nmos w={0.6*w} l=0.13u ng={ng} $ holds free within a few mV
-xfree_p free sel_n vddv vddv sg13_lv_pmos w={1.2*w} l=0.13u ng={ng} $ holds free within a few mV
+* control follow the edge, and the trim then tracks the supply, so each driver scales with its load.
+xsel_n sel_n sel vss vss sg13_lv_nmos w={1.5*w} l=0.13u ng={ng} $ holds sel_n within a few mV
+xsel_p sel_n sel vddv vddv sg13_lv_pmos w={3.0*w} l=0.13u ng={ng} $ holds sel_n within a few mV
+xfree_n free sel_n vss vss sg13_lv_nmos w={1.5*w} l=0.13u ng={ng} $ holds free within a few mV
+xfree_p free sel_n vddv vddv sg13_lv_pmos w={3.0*w} l=0.13u ng={ng} $ holds free within a few mV
 
-* ring loads, one LSB is 0.375 um at 0.15 um, about 0.38 ps of shrink at tt
-xodd sel_n odd sel_n vss sg13_lv_nmos w={w} l=0.15u ng={ng}
-xeven free even free vss sg13_lv_nmos w={w} l=0.15u ng={ng}
+* ring loads with long channels: per um of width, 0.34 um gave 4 times the shrink of 0.15 um,
+* while the loop load grows mostly with width
+xodd sel_n odd sel_n vss sg13_lv_nmos w={w} l=0.34u ng={ng}
+xeven free even free vss sg13_lv_nmos w={w} l=0.34u ng={ng}
 .ends trim_unit

@@ -139,8 +139,45 @@ On the drawn core the change in resolution from 1.08 to 1.32 V at tt was 34.2% (
 12.42 ps), against 11.9% on the schematic. NAND B had been narrowed from β = 0.855 to 0.53 to
 lift the trim range at ff_hot, so more of r came from the NAND inhomogeneity, which tracks the
 supply, and less from the trim loads, which do not. A trial copy at β = 0.855 gave 16.9% but
-fell 0.15 ps short of the range at ff_hot, -40 C. Not fixed yet; the range must come from trim
-strength instead.
+fell 0.15 ps short of the range at ff_hot, -40 C.
+
+Fixed by taking the middle of the range from loads instead of NANDs. Ring decks of the core
+alone on trial copies of the extracted netlist, at tt and 27 C, split r at the code for 14 ps
+into the middle of the range c and the trim's half-range h at 1.08, 1.2 and 1.32 V:
+
+- With both NANDs at β = 1, c was 0.3 ps and h moved 8% over the supply; the trim alone gave
+  10.3% at code 160.
+- A single NMOS load with source and drain on ground, 10 µm at 0.15 µm over four odd nodes,
+  moved c to about 15 ps, but c moved 20% over the supply, most likely because the load's overlap
+  capacitance acts as a plain capacitor on the odd node and follows the stage's rise-fall skew, which
+  changes with the supply. The drawn core with these loads gave 29.7% at code 122.
+- The same loads at 0.5 and 1 µm channel length moved c 16.5% and 18%.
+- A fixed unit with an even-node load whose controls sit on VDDV, so that its channel never
+  forms and its overlap cancels the odd load's, moved c 3.8% over the supply (four units of
+  6 µm at 0.15 µm).
+
+The NANDs are now as wide as their neighbours and four fixed units of 5 µm set c. Ring decks of
+the drawn core at code 132 give r of 13.61, 13.39 and 13.04 ps at 1.08, 1.2 and 1.32 V (4.3%);
+the supply bench's own figure, with its own search, is in the README's results.
+
+Trim range short of the drawn core's mismatch at ss
+---------------------------------------------------
+
+Twelve seeds of the drawn core, each a ring deck at code 122 with the kit's MOS mismatch,
+spread 24.0 and 26.3 ps at ss_cold at -40 and 85 C, against 12.9 ps for the schematic's seeds
+from which the range rows had been set, and 14.3 ps at tt. The range at ss_cold, -40 C ran from
+-44.4 to 93.6 ps, which covers 2.1 sigma below and 3.0 sigma above. A wider NMOS would have cut the
+spread, since the NMOS carries most of it, but the trim loads act mostly on the falling edge: an
+NMOS 1.6 times as wide cut the half-range at tt from 60 to 11 ps, and one 1.5 times as wide and
+1.5 times as long from 60 to 32 ps while the spread fell only to 10.1 ps.
+
+Fixed with longer trim loads. Per µm of width a load of 0.34 µm gave about 4 times the shrink
+of one of 0.15 µm, while the loop load grows mostly with width, so the units now have loads of
+0.15 to 2.4 µm at 0.34 µm in place of 0.375 to 6 µm at 0.15 µm. On the drawn core the 12 seeds
+at code 132 spread 12.0 to 13.25 ps at tt, 21.7 to 22.5 ps at ss_cold and 7.7 to 8.35 ps at
+ff_hot, and the range covers at least 4.8 sigma of them on each side at every corner and
+temperature end. The range rows now take 3.5 sigma of these seeds, the larger of the two
+temperature ends at each corner.
 
 Full-scale codes above the line of the references
 -------------------------------------------------
@@ -149,3 +186,15 @@ On the drawn core the 2 ns code was 103 at ss_cold against 99 on the line of Tre
 and 3.33 LSB off at tt, while 0.7 to 1.1 ns lay on the line within 1 LSB. The shrink per pass
 appears to fall for pulses wider than about 1.2 ns (15.5 ps on the ring bench's 1.6 ns pulse
 against 16.7 ps calibrated at ss_cold). The cause is not found yet.
+
+A second look, before the trim loads changed: a ring deck of the core alone at ss_cold, -40 C
+and code 119, whose 2 ns pulse ran until it vanished (115 passes, 800 ns), shrank by 15.39 ps a
+pass while its width fell from 1.2 to 0.6 ns and by 14.67 ps from 2.0 to 1.2 ns; at tt, -40 C
+and code 134 the same figures were 12.70 and 12.48 ps. So the shrink of the core itself falls
+with the width, by about 5% at ss_cold and 2% at tt. Moving the 114 couplings between ring
+nodes of the two arcs to ground left it (15.62 and 14.49 ps), so it is not crosstalk across the
+fold, and the controls of a thermometer unit settled within 0.5 ns of each edge after a kick of
+at most 18 mV. Each pass's shrink scattered by about 5 ps rms around these means at the 20 ps
+step, so only means over tens of passes can be compared. Besides, one code of a reference moves
+the line at 2 ns by about 2.3 LSB, so a limit of 1.5 LSB can be missed from the rounding of the
+two references alone. The cause of the width dependence is not found; two attempts.

@@ -19,8 +19,8 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 PITCH = 2.2
 STAGES = 64
 NAND_A, NAND_B = 0, 31
-# NAND B narrowed to lift the trim range at ff, since NAND A fills the row height already
-NAND_BETA = {NAND_A: 1.17, NAND_B: 0.53}
+# Both NANDs as wide as their neighbours, so that they add almost no shrink
+NAND_BETA = {NAND_A: 1.0, NAND_B: 1.0}
 INV_WN, INV_WP = 1.0, 4.0
 
 # Inverter channel shortened from 0.2 um to give the wider trim its loop delay back
@@ -33,12 +33,15 @@ VDD_RAIL = (11.0, 11.6)
 MAIN_NWELL = (PMOS_BOTTOM - 0.31, 11.9)
 TRACK_PITCH, TRACK_W, STRAP_W, VIA_W = 0.5, 0.24, 0.21, 0.19
 
-# Trim units as in the ring: odd node, width and fingers of the load. The LSB of 0.375 um
-# widens the range for the wiring that extraction added to every ring node.
-TRIM_UNITS = [(1, 0.375, 1), (3, 0.75, 1), (5, 1.5, 1), (13, 3.0, 2)] + [
-    (node, 6.0, 4) for node in (15, 19, 21, 23, 27, 33, 37, 39, 43, 45, 47, 51, 53, 57, 59)]
+# Trim units as in the ring: odd node, width and fingers of the load
+TRIM_UNITS = [(1, 0.15, 1), (3, 0.3, 1), (5, 0.6, 1), (13, 1.2, 1)] + [
+    (node, 2.4, 2) for node in (15, 19, 21, 23, 27, 33, 37, 39, 43, 45, 47, 51, 53, 57, 59)]
 # Local driver widths as multiples of the load width
-DRIVER_N, DRIVER_P, DRIVER_L, LOAD_L = 0.6, 1.2, 0.13, 0.15
+DRIVER_N, DRIVER_P, DRIVER_L, LOAD_L = 1.5, 3.0, 0.13, 0.34
+
+# Fixed units as in the ring: odd node, width and fingers of each load
+FIXED_UNITS = [(11, 5.0, 4), (25, 5.0, 4), (41, 5.0, 4), (49, 5.0, 4)]
+FIXED_L = 0.15
 
 # TSPC toggle flip-flop as in the schematic: name, kind, drain, gate, source, width
 TSPC = [
@@ -337,6 +340,16 @@ def trim_block(index, node, width, fingers):
                  {"sel": f"sel_{index}"})
 
 
+def fixed_block(index, node, width, fingers):
+    """Loads on the node pair with their controls on the rails"""
+    loads = [("odd", "n", "vss", "odd", "vss", width, FIXED_L, fingers),
+             ("even", "n", "vddv", "even", "vddv", width, FIXED_L, fingers)]
+    if node >= STAGES // 2:
+        loads.reverse()
+    devices = [("tap", "ptap", None, None, None, 0, 0, 0), *loads]
+    return Block(f"fixed{index}", devices, {"odd": node, "even": node + 1}, {})
+
+
 def tspc_block(name, tap, reset, outputs):
     devices = [("tap", "ptap", None, None, None, 0, 0, 0)]
     for device, kind, drain, gate, source, width in TSPC:
@@ -387,6 +400,7 @@ def build(path):
 
     # Blocks on ring nodes: trim units and the TSPC pair
     blocks = [trim_block(i, *unit) for i, unit in enumerate(TRIM_UNITS)]
+    blocks += [fixed_block(i, *unit) for i, unit in enumerate(FIXED_UNITS)]
     blocks.append(tspc_block("tspc", 8, "rst_n", {"rst_n": "fired", "q": "bit0", "qb": "bit0_n"}))
     blocks.append(tspc_block("tspc_dummy", 9, "vss", {}))
 

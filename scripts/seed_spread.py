@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Untrimmed spread of the ring bench's mismatch seeds at one corner"""
+
+import re
+import statistics
+import sys
+from pathlib import Path
+
+SAMPLES = 12
+FIGURES = ["resolution_untrimmed_ps", "resolution_ps", "trim_code"]
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: seed_spread.py RING_RUNS_FOLDER CORNER")
+    folder, corner = Path(sys.argv[1]), sys.argv[2]
+    rows = []
+    for sample in range(1, SAMPLES + 1):
+        log = folder / f"{corner}_sample_{sample}" / "run.log"
+        if not log.exists():
+            raise SystemExit(f"error: {log} is missing")
+        text = log.read_text()
+        values = {}
+        for name in FIGURES:
+            found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+            if len(found) != 1:
+                raise SystemExit(f"error: {log} gives {len(found)} values of {name}")
+            values[name] = float(found[0])
+        rows.append(values)
+    untrimmed = [row["resolution_untrimmed_ps"] for row in rows]
+    trimmed = [row["resolution_ps"] for row in rows]
+    print(f"{corner}: {SAMPLES} seeds, untrimmed at the default code: mean {statistics.mean(untrimmed):.2f} ps, "
+          f"sigma {statistics.stdev(untrimmed):.2f} ps, {min(untrimmed):.2f} to {max(untrimmed):.2f} ps")
+    print(f"{corner}: after each seed's own search: {min(trimmed):.2f} to {max(trimmed):.2f} ps, codes "
+          f"{', '.join(str(int(row['trim_code'])) for row in rows)}")
+
+
+if __name__ == "__main__":
+    main()
