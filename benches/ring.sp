@@ -59,10 +59,13 @@ let r_low = (width_a - width_b) / 6 * 1e12
 let loop_low = (arrival_b - arrival_a) / 6 * 1e9
 set r_low_s = "$&r_low"
 set loop_low_s = "$&loop_low"
+* the later runs stop after the eighth fall with a margin, from the loop of this run
+let tstop = (13 + 8 * loop_low) * 1e-9
+set tstop_s = "$&tstop"
 
 alterparam code = 255
 reset
-tran 20p 70n 0 20p
+tran 20p $tstop_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
 meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
@@ -85,7 +88,7 @@ end
 set found_s = "$&found"
 alterparam code = $found_s
 reset
-tran 20p 70n 0 20p
+tran 20p $tstop_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
 meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
@@ -103,7 +106,7 @@ let trim_code = $found_s
 let trim_low_ps = $r_low_s
 let trim_high_ps = $r_high_s
 let trim_step_ps = (trim_high_ps - trim_low_ps) / 255
-let resolution_untrimmed_ps = trim_low_ps + (trim_high_ps - trim_low_ps) * 134 / 255
+let resolution_untrimmed_ps = trim_low_ps + (trim_high_ps - trim_low_ps) * 132 / 255
 print resolution_ps trim_code trim_low_ps trim_high_ps trim_step_ps resolution_untrimmed_ps
 let loop_ns = $loop_low_s
 print loop_ns

@@ -7,9 +7,9 @@ devices, running from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C, with a
 enable and a defined wake-up.
 
 A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of
-62 inverters and two NANDs. NAND A is 1.17 times as wide as its neighbours and NAND B
-0.53 times, so the pulse loses a width on every pass without any bias voltage, and 19
-switched loads, set by the host's `trim[7:0]`, bring that width to about 14 ps on each die. A TSPC
+62 inverters and two NANDs. Loads that act on one edge more than the other make the pulse lose
+a width on every pass without any bias voltage: four fixed units set about 10 ps at tt, and 19
+switched units, set by the host's `trim[7:0]`, bring that width to about 14 ps on each die. A TSPC
 toggle flip-flop on a ring tap counts the passes until the pulse vanishes, and a 9-bit
 counter on the kit's standard cells holds the upper bits. The interval is
 Tin = r·code + To, where you solve the resolution r and the offset To from the codes of
@@ -92,7 +92,7 @@ The shrink is trimmed on each die. Nineteen trim units, spread over pairs of nei
 nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
 the loop delay stays the same at every code. The control decodes `trim` into the units, binary
 in bits 0 to 3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more
-shrink. The default code DEFAULT_CODE gives about 14 ps at tt on the nominal die. You find a
+shrink. The default code 132 gives about 14 ps at tt on the nominal die. You find a
 die's code with `search_trim` in `malrit/calibration.py`, which converts both references at 9
 trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
 no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
@@ -157,10 +157,14 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
-co-simulated, with a kit `sg13g2_buf_1` at every boundary and every bridge delay set to
-20 ps. The wake and leak benches and the logic run of power use the kit's transistor
-netlists of the standard cells. The power figure adds the logic run's supply current to the
-macro run's, so the boundary buffers of the macro run are counted as well. Every bench
+co-simulated, with a kit `sg13g2_buf_1` at every boundary net that moves during a conversion
+and every bridge delay set to 20 ps. The trim pins, static while the ring runs, reach the
+bridge directly with 2 fF for the trim latch's inputs, and each of the 19 selects, which drive
+only the gates of the trim units' local drivers, comes from a source that follows the gated
+rail behind 1.5 kohm (a buf_1 gives 1.0 kohm pulling low and 1.8 kohm pulling high at tt). The wake and leak benches and the logic run
+of power use the kit's transistor netlists of the standard cells. The power figure adds the
+logic run's supply current to the macro run's, so the boundary buffers of the macro run are
+counted as well. Every bench
 simulates the drawn core's extracted netlist, with the fingers of each device merged
 (`make extract`). doc/bench_costs.rst gives what each bench costs and how its cost was cut.
 
