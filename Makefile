@@ -98,7 +98,7 @@ blocks:
 
 # Untrimmed spread of the 12 mismatch seeds of the drawn core at the slow and fast corners, from
 # which the trim range rows take their sigma; each seed runs the ring bench's own search. About
-# 70 CPU-minutes, outside CI.
+# 30 CPU-minutes, outside CI.
 seeds: extract
 	@set -e; for corner in ss_cold ff_hot; do \
 	  signoff sim signoff/core.toml ring --corner $$corner --samples 12 > build/seeds_$$corner.log 2>&1 \

@@ -102,8 +102,8 @@ carm arm 0 15f
 .control
 set num_threads=1
 save i(vvdd) v(ready)
-* a 100 ps bound gave the charge of the 50 ps bound within 0.05%
-tran 100p {stop_at:.6g} 0 100p
+* 200 ps bound: charge within 0.5% of the 100 ps bound's
+tran 200p {stop_at:.6g} 0 200p
 {measures}
 rusage time
 .endc

@@ -136,3 +136,37 @@ The following was not compared:
 - hold, sequence, rate and power at any corner other than their CI corner
 - an earlier first start in every deck (80 ns now, while ``ready`` rises about 27 ns after time zero), which would save about 15 CPU-s a deck at tt
 - shorter references for rate and power, because the ``rate_code`` and ``power_code`` rows judge the codes against the line of the 0.6 and 1.2 ns references, and a shorter base would magnify the quantisation of the reference codes at 2 ns beyond the 1.5 LSB limit
+
+Third round, on the redrawn core
+--------------------------------
+
+The core was redrawn with the trim loads at 0.34 µm and four fixed units (see the design
+failures), which changed every code, so each change below was compared at tt on the redrawn
+core with the trim code of its own search (132).
+
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+Bench      Corner   Change                                                Before  After  Codes before        Codes after         Adopted
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+convert    tt       trim pins to the bridge without buffers, the 19       1326    1152   21 29 43 57 65      21 29 43 57 65      yes
+                    selects from a rail-following source behind 3 kohm
+                    instead of buf_1 cells (108 of 708 devices)
+power      tt       logic run at a 200 ps step bound instead of 100 ps    624     413    charge -68.405 fC   charge -68.104 fC   yes
+=========  =======  ====================================================  ======  =====  ==================  ==================  ========
+
+The convert figures of the first change are the benches' own ``cpu_minutes`` (22.1 and 19.2),
+both run at once on the same machine. The logic runs of the second are the power deck of the
+CI run of commit 686c17a, at its own step and at 200 ps; the idle current moved from 37.62 to
+37.84 µA, and the logic's share of the average power is about a quarter, so the power figure
+moves by about 0.1%. Their CPU times were taken under different loads.
+
+The rail-following source of the selects made the operating point of the whole macro fail at
+ss_cold, -40 C, which the rate run showed, while buffers gave it. The selects, and the nine
+upper code bits as well, now come through two switches of 1.5 kohm each, to the gated rail and
+to ground, and the operating point at ss_cold converges. With this form, and with 36 more
+devices gone, convert at tt gave the same five codes, 21 29 43 57 65, in 15.6 CPU-minutes, on a
+machine less loaded than in the first comparison.
+
+The ring bench's second and third runs stop at 13 ns plus eight loops of its first run, which
+ends the eighth fall with a margin of at least half a loop, instead of at 70 ns. It measures
+the same edges: r at codes 0 and 255 at tt, -40 C came out -76.88 and 95.26 ps with the early
+stop and with a 70 ns run of the same core.

@@ -163,13 +163,18 @@ Review of the first cut and of the trim
        seeds stretched the pulse.
      - high
      - The ring devices are twice as wide, and each die is trimmed. Every seed finds its own
-       code.
+       code. The drawn core's seeds spread 13.25, 22.5 and 8.65 ps at tt, ss_cold and ff_hot,
+       and the trim loads at 0.34 µm cover 3.5 sigma of them at every corner (rows
+       ``trim_range_*``).
      - Row ``seed_window`` on the 12 seeds of ``ring`` after their search (exists). The
        worst-seed conversion through the whole macro is *pending*.
    * - F2
      - No inverter ratio met the corner spread and the supply row together.
      - high
-     - The trim absorbs the corner spread. Its loads act nearly alike at both supply ends.
+     - The trim absorbs the corner spread. The NANDs are as wide as their neighbours, and the
+       shrink comes from loads only: the trim units and four fixed units, each a load that forms a
+       channel paired with one that never does, so that their overlap cancels and the shrink moves
+       little with the supply (4.3% at tt on the drawn core).
      - Row ``resolution`` at every corner and both temperature ends after the search, row
        ``supply_sensitivity`` at the held code (exist).
    * - F3

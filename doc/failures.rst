@@ -175,9 +175,12 @@ Fixed with longer trim loads. Per µm of width a load of 0.34 µm gave about 4 t
 of one of 0.15 µm, while the loop load grows mostly with width, so the units now have loads of
 0.15 to 2.4 µm at 0.34 µm in place of 0.375 to 6 µm at 0.15 µm. On the drawn core the 12 seeds
 at code 132 spread 12.0 to 13.25 ps at tt, 21.7 to 22.5 ps at ss_cold and 7.7 to 8.35 ps at
-ff_hot, and the range covers at least 4.8 sigma of them on each side at every corner and
-temperature end. The range rows now take 3.5 sigma of these seeds, the larger of the two
-temperature ends at each corner.
+ff_hot over the two temperature ends, in ring decks of the core alone with the kit's MOS
+mismatch. The range covers at least 4.8 sigma of them on each side at every corner and
+temperature end. ``make seeds`` repeats the seeds with the ring bench itself, each with its own
+search, at the corners' own temperatures: 22.34 ps at ss_cold (-40 C) and 8.65 ps at ff_hot
+(85 C), and every seed lands within 12.27 to 15.69 ps after its search. The range rows take 3.5
+sigma of the larger figure at each corner: 13.25, 22.5 and 8.65 ps.
 
 Full-scale codes above the line of the references
 -------------------------------------------------

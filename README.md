@@ -157,14 +157,16 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
-co-simulated, with a kit `sg13g2_buf_1` at every boundary net that moves during a conversion
-and every bridge delay set to 20 ps. The trim pins, static while the ring runs, reach the
-bridge directly with 2 fF for the trim latch's inputs, and each of the 19 selects, which drive
-only the gates of the trim units' local drivers, comes from a source that follows the gated
-rail behind 1.5 kohm (a buf_1 gives 1.0 kohm pulling low and 1.8 kohm pulling high at tt). The wake and leak benches and the logic run
-of power use the kit's transistor netlists of the standard cells. The power figure adds the
-logic run's supply current to the macro run's, so the boundary buffers of the macro run are
-counted as well. Every bench
+co-simulated, with a kit `sg13g2_buf_1` at each of the ten boundary nets that time the
+analog blocks (clk, rail_good, fired, stopped, bit0_n in, arm, ready, valid, latch_en,
+over_d out) and every bridge delay set to 20 ps. The trim pins, static while the ring runs,
+reach the bridge directly with 2 fF for the trim latch's inputs. The upper code bits, which
+feed only the output latch's transmission gates, and the 19 selects, which drive only the
+gates of the trim units' local drivers, each come from a source that follows the gated rail
+behind 1.5 kohm (a buf_1 gives 1.0 kohm pulling low and 1.8 kohm pulling high at tt). The
+wake and leak benches and the logic run of power use the kit's transistor netlists of the
+standard cells. The power figure adds the logic run's supply current to the macro run's, so
+the ten boundary buffers of the macro run are counted as well. Every bench
 simulates the drawn core's extracted netlist, with the fingers of each device merged
 (`make extract`). doc/bench_costs.rst gives what each bench costs and how its cost was cut.
 
