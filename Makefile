@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings clean
 
 all: logic tables core layout extract
 
@@ -105,6 +105,11 @@ seeds: extract
 	    || { echo "seeds at $$corner failed, see build/seeds_$$corner.log"; exit 1; }; \
 	  $(PYTHON) scripts/seed_spread.py build/signoff/core.sim.ring/spec/ring $$corner; \
 	done
+
+# Each block's shortest bench at the crossings of process, supply and temperature, outside CI;
+# writes doc/crossings.rst
+crossings: extract
+	$(PYTHON) scripts/crossings.py
 
 # Project tests
 test: setup

@@ -19,7 +19,7 @@ LOGIC = {
     "transistors": ROOT / "build/logic/malrit_logic.spice",
 }
 # trim code on the macro's pins, about 14 ps at tt on the nominal die
-DEFAULT_TRIM = 132
+DEFAULT_TRIM = 131
 TRIM_PINS = [f"trim_{bit}" for bit in range(8)]
 
 

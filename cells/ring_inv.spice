@@ -2,7 +2,7 @@
 
 .subckt ring_inv a y vddv vss
 * channel length sets the stage delay: with the extracted wiring and the trim loads the loop
-* spans 2.76 ns at ff -40 C to 6.36 ns at ss 85 C, and 0.19 um leaves the slow end its margin
+* spans 2.75 ns at ff -40 C to 6.35 ns at ss 85 C, and 0.19 um leaves the slow end its margin
 * width twice the first cut's; the random shrink of 64 stages is still about 13 ps rms at tt
 * on the drawn core, which the trim range covers
 xn y a vss vss sg13_lv_nmos w=1.0u l=0.19u

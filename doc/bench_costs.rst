@@ -170,3 +170,7 @@ The ring bench's second and third runs stop at 13 ns plus eight loops of its fir
 ends the eighth fall with a margin of at least half a loop, instead of at 70 ns. It measures
 the same edges: r at codes 0 and 255 at tt, -40 C came out -76.88 and 95.26 ps with the early
 stop and with a 70 ns run of the same core.
+
+On the redrawn core the trim shrinks more at code 200, and a 0.5 ns input of the sequence cases
+counts 5 passes there and 3 at code 255, against about ten on the first drawn core; each case
+still compares its code with a plain conversion of the same input at the same code.

@@ -200,4 +200,18 @@ fold, and the controls of a thermometer unit settled within 0.5 ns of each edge 
 at most 18 mV. Each pass's shrink scattered by about 5 ps rms around these means at the 20 ps
 step, so only means over tens of passes can be compared. Besides, one code of a reference moves
 the line at 2 ns by about 2.3 LSB, so a limit of 1.5 LSB can be missed from the rounding of the
-two references alone. The cause of the width dependence is not found; two attempts.
+two references alone.
+
+On the redrawn core the full-scale code at ss_cold lay 7.33 LSB above the line (rate bench),
+and the single-shot error at 1.1 ns reached 1.67 LSB at ss_cold (codes 13, 19, 33, 43 and 51 for
+0.6 to 1.2 ns) in the CI run of commit b34b792. Ring decks of the core alone at ss_cold, -40 C
+and code 131, over 20 passes of a 2.0 and a 0.9 ns pulse, gave 13.76 and 14.97 ps with a 20 ps
+step and 13.83 and 15.05 ps with a 5 ps step, so the simulator's step is not the cause; local
+drivers four times as wide gave the same. With the TSPC and its dummy taken out of the netlist
+the two pulses gave 12.84 and 12.55 ps. The TSPC's clock inputs load the tap by the state of
+its stages, which settle during the pulse, so a wide pulse saw a different load at its trailing
+edge than a narrow one, and the dummy at the other tap, held in reset, could not match that.
+
+Fixed by a clock buffer of two inverters inside the TSPC cell, so that each tap sees one
+inverter's gate whatever the stages do. The same ring decks then gave 16.54 and 16.12 ps for
+the 2.0 and 0.9 ns pulses, within the scatter of 20 passes.

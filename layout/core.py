@@ -45,12 +45,14 @@ FIXED_L = 0.15
 
 # TSPC toggle flip-flop as in the schematic: name, kind, drain, gate, source, width
 TSPC = [
+    ("n14", "n", "ck_n", "clk", "vss", 0.3), ("n15", "n", "ck", "ck_n", "vss", 0.5),
     ("n3", "n", "y", "t", "vss", 0.3), ("n5", "n", "z", "y", "w", 0.5),
-    ("n6", "n", "w", "clk", "vss", 0.5), ("n8", "n", "t", "clk", "v", 0.5),
+    ("n6", "n", "w", "ck", "vss", 0.5), ("n8", "n", "t", "ck", "v", 0.5),
     ("n9", "n", "v", "z", "u", 0.5), ("n10", "n", "u", "rst_n", "vss", 0.5),
     ("n12", "n", "q", "t", "vss", 0.3), ("n13", "n", "qb", "q", "vss", 0.3),
-    ("p1", "p", "x", "t", "vddv", 0.5), ("p2", "p", "y", "clk", "x", 0.5),
-    ("p4", "p", "z", "clk", "vddv", 0.4), ("p7", "p", "t", "z", "vddv", 0.5),
+    ("p14", "p", "ck_n", "clk", "vddv", 0.6), ("p15", "p", "ck", "ck_n", "vddv", 1.0),
+    ("p1", "p", "x", "t", "vddv", 0.5), ("p2", "p", "y", "ck", "x", 0.5),
+    ("p4", "p", "z", "ck", "vddv", 0.4), ("p7", "p", "t", "z", "vddv", 0.5),
     ("p11", "p", "t", "rst_n", "vddv", 0.3), ("p12", "p", "q", "t", "vddv", 0.6),
     ("p13", "p", "qb", "q", "vddv", 0.6),
 ]

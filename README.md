@@ -6,14 +6,15 @@ range finder. It turns the interval between a start and a stop edge, up to 2 ns,
 devices, running from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C, with a power
 enable and a defined wake-up.
 
-A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of
-62 inverters and two NANDs. Loads that act on one edge more than the other make the pulse lose
-a width on every pass without any bias voltage: four fixed units set about 10 ps at tt, and 19
-switched units, set by the host's `trim[7:0]`, bring that width to about 14 ps on each die. A TSPC
-toggle flip-flop on a ring tap counts the passes until the pulse vanishes, and a 9-bit
-counter on the kit's standard cells holds the upper bits. The interval is
-Tin = r·code + To, where you solve the resolution r and the offset To from the codes of
-two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with `malrit/calibration.py`.
+A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of 62
+inverters and two NANDs. Loads that act on one edge more than the other make the pulse lose
+a width on every pass without any bias voltage: four fixed units set about 11 ps at tt, and
+19 switched units, set by the host's `trim[7:0]`, bring that width to about 14 ps on each
+die. A TSPC toggle flip-flop on a ring tap, behind a clock buffer of two inverters, counts
+the passes until the pulse vanishes, and a 9-bit counter on the kit's standard cells holds
+the upper bits. The interval is Tin = r·code + To, where you solve the resolution r and the
+offset To from the codes of two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with
+`malrit/calibration.py`.
 
 ```
             en ──────────────┬──────────────────────────────────────────────┐
@@ -193,25 +194,29 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The core's run in the CI run of commit 686c17a ended `SIGNOFF PASS`:
+count. The ring bench of the core's configuration gave, in runs of `signoff sim
+signoff/core.toml ring` at each corner on commit 1de05da's core:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 13.47 / 14.67 | 15.55 / 11.49 | 13.90 / 13.92 |
-| Code found | 138 / 126 | 119 / 110 | 148 / 130 |
-| r at code 0 and 255 (ps) | -39.3, 59.2 / -49.0, 78.2 | -44.5, 81.1 / -52.9, 102.2 | -36.0, 50.3 / -43.4, 69.4 |
-| Loop delay at code 0 and 255 (ns) | 3.63, 3.68 / 4.18, 4.24 | 5.41, 5.48 / 6.01, 6.09 | 2.66, 2.70 / 3.15, 3.21 |
+| Resolution after the trim search (ps) | 14.92 / 15.19 | 14.07 / 12.88 | 14.14 / 14.64 |
+| Code found | 135 / 129 | 131 / 127 | 137 / 131 |
+| r at code 0 and 255 (ps) | -76.9, 95.3 / -95.8, 121.2 | -102.8, 125.0 / -126.2, 155.6 | -63.8, 81.0 / -79.7, 103.4 |
+| Loop delay at code 0 and 255 (ns) | 3.76, 3.84 / 4.33, 4.44 | 5.59, 5.71 / 6.22, 6.36 | 2.76, 2.83 / 3.27, 3.36 |
 
-With Magic's netlist finger by finger, the loop delay was about 3% longer and r about 1 ps
-higher (commit b92284a, r at code 0 and 255 at tt -40 C of -39.3 and 60.2 ps, loop 3.75 and
-3.80 ns), because the kit's model loads a node more with four separate fingers than with one
-device of four fingers.
+The trim units' loads are 0.34 um long, because per um of width such a load gave about four
+times the shrink of one at 0.15 um while the loop load grows mostly with the width. The four
+fixed units pair a load that forms a channel with one whose channel never forms, so that the
+overlap capacitance of the two cancels; a single load moved the middle of the range five times
+as much over the supply. Before the search, twelve mismatch seeds of this core spread at most
+13.25, 22.5 and 8.65 ps (sigma) at tt, ss_cold and ff_hot over both temperature ends, in ring
+decks of the core alone at code 132 (`make seeds` repeats the slow and fast corners with the
+ring bench), and the range covers at least 4.8 sigma of them at every corner and end.
 
-The core measures 156.2 by 64.0 um (9997 um2) and carries 957 fF of extracted wiring. A ring
-node without a trim unit carries 3.2 to 4.0 fF and a node with one 5.2 to 7.2 fF, and the two
-nodes of every trim unit differ by less than 0.2 fF in the thermometer units and by 0.5 to
-0.8 fF in the binary ones. The tap n8 and the dummy's node n9 carry 13.2 and 14.8 fF, most of
-it the wiring of the TSPC clock inputs.
+The core measures 150.9 by 62.4 um (9416 um2) and carries 935 fF of extracted wiring. A ring
+node without a unit carries 3.2 to 4.4 fF, a node with a trim unit 6.0 to 7.7 fF and one with a
+fixed unit 5.7 to 7.2 fF. The two nodes of a trim unit differ by at most 0.58 fF in the
+thermometer units and 0.55 to 0.70 fF in the binary ones, a fixed offset that the trim takes up.
 
 ![Core layout](doc/plots/core_layout.png)
 
