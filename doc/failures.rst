@@ -214,4 +214,7 @@ edge than a narrow one, and the dummy at the other tap, held in reset, could not
 
 Fixed by a clock buffer of two inverters inside the TSPC cell, so that each tap sees one
 inverter's gate whatever the stages do. The same ring decks then gave 16.54 and 16.12 ps for
-the 2.0 and 0.9 ns pulses, within the scatter of 20 passes.
+the 2.0 and 0.9 ns pulses, within the scatter of 20 passes. The buffer also clocks the TSPC on
+pulses narrower than its own clock inputs took, so the counter now counts the passes down to
+the width at which the ring loses the pulse: at ss_cold every code grew by about 28 and the
+offset To fell from 0.39 to 0.04 ns, and each conversion simulates those passes too.

@@ -74,6 +74,8 @@ def run_block(folder, bench, process, vdd, temp):
 
 
 def main():
+    # the kit's .spiceinit finds its OSDI models through PDK and PDK_ROOT
+    os.environ.update(PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
     out = ROOT / "build/crossings"
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
