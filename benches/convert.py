@@ -24,7 +24,7 @@ ODD_INTERVAL = {"tt": 1.0e-9, "ss": 1.03e-9, "ff": 1.0e-9}
 
 # sequence cases judge logic only, so a short input keeps them cheap
 SEQUENCE_INTERVAL = 0.5e-9
-# a code of large shrink, so that each sequence case counts only about five passes
+# a code of large shrink, so that each sequence case counts only a few passes
 SEQUENCE_TRIM = 200
 LATE_STOP = 100e-9
 SECOND_START = 160e-9

@@ -174,3 +174,24 @@ stop and with a 70 ns run of the same core.
 On the redrawn core the trim shrinks more at code 200, and a 0.5 ns input of the sequence cases
 counts 5 passes there and 3 at code 255, against about ten on the first drawn core; each case
 still compares its code with a plain conversion of the same input at the same code.
+
+Cost in CI after the third round
+--------------------------------
+
+The ``.ci/run`` of commit b34b792 on a fresh clone (8 cores, 25 minutes) took 135.4 CPU-minutes
+for both sign-off runs, by the shell's ``times``. The clock buffer of the TSPC (see the design
+failures) then made every conversion count and simulate about 28 more passes, and the run of
+commit 8fbbdf7 (31 minutes) took 159.8 CPU-minutes. The benches' own ``cpu_minutes`` of the two
+runs:
+
+==========  =======  =======  =======
+Bench       Corner   b34b792  8fbbdf7
+==========  =======  =======  =======
+convert     tt       16.1     17.9
+convert     ss_cold  14       23.5
+convert     ff_hot   24.2     30.6
+rate        ss_cold  13.4     18.8
+power       tt       22.1     23.9
+sequence    tt       10.3     10.4
+held        tt       1.67     1.7
+==========  =======  =======  =======

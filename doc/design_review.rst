@@ -174,7 +174,8 @@ Review of the first cut and of the trim
      - The trim absorbs the corner spread. The NANDs are as wide as their neighbours, and the
        shrink comes from loads only: the trim units and four fixed units, each a load that forms a
        channel paired with one that never does, so that their overlap cancels and the shrink moves
-       little with the supply (4.3% at tt on the drawn core).
+       little with the supply (4.3% at tt on the drawn core before the TSPC's clock buffer, 11.9%
+       after it, in the CI run of commit 8fbbdf7).
      - Row ``resolution`` at every corner and both temperature ends after the search, row
        ``supply_sensitivity`` at the held code (exist).
    * - F3

@@ -158,7 +158,8 @@ into the middle of the range c and the trim's half-range h at 1.08, 1.2 and 1.32
 
 The NANDs are now as wide as their neighbours and four fixed units of 5 µm set c. Ring decks of
 the drawn core at code 132 give r of 13.61, 13.39 and 13.04 ps at 1.08, 1.2 and 1.32 V (4.3%);
-the supply bench's own figure, with its own search, is in the README's results.
+the supply bench's own figure, with its own search, is in the README's results. After the
+TSPC's clock buffer, below, the supply bench gave 11.9% in the CI run of commit 8fbbdf7.
 
 Trim range short of the drawn core's mismatch at ss
 ---------------------------------------------------

@@ -103,40 +103,39 @@ temperature can drift out of the window at the other.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 686c17a (8
-cores, 52 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
+The figures below come from one run of `.ci/run` on a fresh clone of commit 8fbbdf7 (8
+cores, 31 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
 transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
-merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF FAIL`
-because three rows of the drawn core were missed and not yet listed. They now stand in
-`signoff/pending` with their figures, and the core's own run ended `SIGNOFF PASS`.
+merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with
+only the model and the flow rows open, and the core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 11.49 to 15.55 ps (ring) | met |
-| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 34.2%, 17.17 and 12.42 ps (supply, tt) | missed, pending |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 1 LSB over the three corners (convert) | met |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.61 MS/s (rate, ss_cold) | met |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.15 to 15.11 ps (ring) | met |
+| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 11.9%, 14.31 and 12.68 ps (supply, tt) | met |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 1.33 LSB over the three corners (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.148 MS/s (rate, ss_cold) | met |
 | Wake-up from enable to ready | at most 50 ns | 29.3 to 34.6 ns (wake) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.380 mW (power, tt) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.412 mW, of which 0.107 mW logic (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
-| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.66 to 6.09 ns (ring) | met |
-| Trim range, r at code 0 and 255 | tt -23.6 and 51.6 ps, ss_cold -38.2 and 66.2 ps, ff_hot -18.0 and 46.0 ps | tt -39.3 and 59.2 ps, ss_cold -44.5 and 81.1 ps, ff_hot -36.0 and 50.3 ps, worst of both temperatures (ring) | met against limits from the schematic's seeds; the drawn core's wider spread at ff_hot is pending |
-| Mean trim step | at most 2 ps | 0.34 to 0.61 ps (ring) | met |
-| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 11.82, 19.15, 17.17 and 12.42 ps (held, supply, tt) | met |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.78 to 13.96 ps (ring, tt) | met |
-| Full-scale code on the calibrated line | within 1.5 LSB | 1 LSB (convert, ff_hot); 3.33 LSB (power, tt); 4 LSB (rate, ss_cold) | missed at tt and ss_cold, pending |
+| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.75 to 6.35 ns (ring) | met |
+| Trim range, r at code 0 and 255 | tt -41.6 and 69.6 ps, ss_cold -71.8 and 99.8 ps, ff_hot -23.3 and 51.3 ps (3.5 sigma of the drawn core's seeds) | tt -75.7 and 96.5 ps, ss_cold -100.2 and 126.6 ps, ff_hot -63.4 and 82.3 ps, worst of both temperatures (ring) | met |
+| Mean trim step | at most 2 ps | 0.57 to 1.10 ps (ring) | met |
+| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 13.29, 18.36, 14.31 and 12.68 ps (held, supply, tt) | met |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.83 to 14.20 ps (ring, tt) | met |
+| Full-scale code on the calibrated line | within 1.5 LSB | 1 LSB (convert, ff_hot); 0 LSB (power, tt); 1.33 LSB (rate, ss_cold) | met |
 | Sequence cases and the trim write during a conversion | 0 errors | 0 (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Model against the ring, code noise | within 10%, at most 0.5 LSB | the model is not built | pending |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 2.9% after the search (ring, tt); untrimmed sigma 10.5 ps in a separate run | met |
-| Core area (stretch) | none | 9997 um2 (bounding box of core) | measured |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 3.7% after the search (ring, tt); before it the seeds spread 13.9 ps about a mean of 19.1 ps at code 131 | met |
+| Core area (stretch) | none | 10789 um2 (bounding box of core) | measured |
 
-Both sign-off runs took 220 CPU-minutes, against the budget of 150, which stays pending.
-The full-scale codes lie above the line of the two references at tt and ss_cold, while the
-inputs from 0.7 to 1.1 ns lie on it within 1 LSB, so the shrink of the drawn core falls for
-pulses wider than about 1.2 ns. That, and the supply row, are the next work on the core.
+Both sign-off runs took 159.8 CPU-minutes by the shell's `times`, against the budget of 150,
+which stays pending. The buffered TSPC counts the last narrow passes of every pulse, which the
+bare TSPC missed, so every conversion now simulates about 28 more passes; before that change
+the same run took 135.4 CPU-minutes.
 
 ## Benches
 
@@ -194,15 +193,14 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The ring bench of the core's configuration gave, in runs of `signoff sim
-signoff/core.toml ring` at each corner on commit 1de05da's core:
+count. The core's run in the CI run of commit 8fbbdf7 ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 14.92 / 15.19 | 14.07 / 12.88 | 14.14 / 14.64 |
-| Code found | 135 / 129 | 131 / 127 | 137 / 131 |
-| r at code 0 and 255 (ps) | -76.9, 95.3 / -95.8, 121.2 | -102.8, 125.0 / -126.2, 155.6 | -63.8, 81.0 / -79.7, 103.4 |
-| Loop delay at code 0 and 255 (ns) | 3.76, 3.84 / 4.33, 4.44 | 5.59, 5.71 / 6.22, 6.36 | 2.76, 2.83 / 3.27, 3.36 |
+| Resolution after the trim search (ps) | 14.87 / 15.11 | 13.76 / 13.15 | 13.50 / 14.62 |
+| Code found | 133 / 127 | 128 / 125 | 135 / 129 |
+| r at code 0 and 255 (ps) | -75.7, 96.5 / -94.3, 122.6 | -100.2, 126.6 / -123.5, 156.8 | -63.4, 82.3 / -78.6, 104.8 |
+| Loop delay at code 0 and 255 (ns) | 3.75, 3.83 / 4.33, 4.43 | 5.58, 5.70 / 6.21, 6.35 | 2.75, 2.83 / 3.27, 3.36 |
 
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
 times the shrink of one at 0.15 um while the loop load grows mostly with the width. The four
@@ -210,10 +208,12 @@ fixed units pair a load that forms a channel with one whose channel never forms,
 overlap capacitance of the two cancels; a single load moved the middle of the range five times
 as much over the supply. Before the search, twelve mismatch seeds of this core spread at most
 13.25, 22.5 and 8.65 ps (sigma) at tt, ss_cold and ff_hot over both temperature ends, in ring
-decks of the core alone at code 132 (`make seeds` repeats the slow and fast corners with the
-ring bench), and the range covers at least 4.8 sigma of them at every corner and end.
+decks of the core alone at code 132 before the TSPC's clock buffer (`make seeds` repeats the slow and fast corners with the
+ring bench), and the range covers at least 4.8 sigma of them at every corner and end. The CI
+run's 12 seeds at tt, with the buffer, spread 13.86 ps at code 131.
 
-The core measures 150.9 by 62.4 um (9416 um2) and carries 935 fF of extracted wiring. A ring
+The core measures 150.9 by 71.5 um (10789 um2). Before the TSPC's clock buffer added a band, it
+measured 150.9 by 62.4 um and carried 935 fF of extracted wiring. A ring
 node without a unit carries 3.2 to 4.4 fF, a node with a trim unit 6.0 to 7.7 fF and one with a
 fixed unit 5.7 to 7.2 fF. The two nodes of a trim unit differ by at most 0.58 fF in the
 thermometer units and 0.55 to 0.70 fF in the binary ones, a fixed offset that the trim takes up.
