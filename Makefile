@@ -16,7 +16,7 @@ COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$
 all: logic tables core layout extract
 
 # The core as one schematic, for its own configuration
-CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/shrink_load.spice cells/tspc_tff.spice \
+CORE_CELLS := cells/ring_inv.spice cells/ring_nand.spice cells/trim_unit.spice cells/level_tap.spice cells/tspc_tff.spice \
 	cells/ring.spice cells/core.spice
 
 core: build/core/core.spice

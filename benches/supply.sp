@@ -41,11 +41,12 @@ vsel16 sel_16 0 {code >= 208 ? vsup : 0}
 vsel17 sel_17 0 {code >= 224 ? vsup : 0}
 vsel18 sel_18 0 {code >= 240 ? vsup : 0}
 
-xcore pulse_n clear_n fired bit0 bit0_n sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss core
+xcore pulse_n clear_n fired bit0 bit0_n ring_level sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss core
 
 * counter and output latch inputs that the core drives in the macro
 xload0 bit0_load bit0 vddv vss sg13g2_inv_1
 xload1 bit0_n_load bit0_n vddv vss sg13g2_inv_1
+xload2 ring_level_load ring_level vddv vss sg13g2_inv_1
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ xheader vdd vss en vddv rail_good power_header
 xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch
 
 * ring, shrink gates and first counter stage; arm doubles as the ring clear
-xcore pulse_n arm fired bit0 bit0_n sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9
+xcore pulse_n arm fired bit0 bit0_n ring_level sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9
 + sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss core
 
 * control, counter and trim latch, kit standard cells

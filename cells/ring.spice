@@ -1,6 +1,6 @@
 * Shrink ring
 
-.subckt ring pulse_n clear_n n8 n9 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss
+.subckt ring pulse_n clear_n n8 n9 n41 n42 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss
 * NAND A, shrink gate and pulse input
 * Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
 xa n63 pulse_n n0 vddv vss ring_nand beta=1 $ as its neighbours, so the NANDs add almost no shrink
@@ -96,11 +96,5 @@ xt15 n51 n52 sel_15 vddv vss trim_unit w=2.4u ng=2
 xt16 n53 n54 sel_16 vddv vss trim_unit w=2.4u ng=2
 xt17 n57 n58 sel_17 vddv vss trim_unit w=2.4u ng=2
 xt18 n59 n60 sel_18 vddv vss trim_unit w=2.4u ng=2
-
-* Fixed units on four node pairs with no trim unit: they centre the trim range near 14 ps at tt
-xf0 n11 n12 vddv vss shrink_load w=5u ng=4
-xf1 n25 n26 vddv vss shrink_load w=5u ng=4
-xf2 n41 n42 vddv vss shrink_load w=5u ng=4
-xf3 n49 n50 vddv vss shrink_load w=5u ng=4
 
 .ends ring

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-CELLS = ["ring_inv", "ring_nand", "trim_unit", "shrink_load", "tspc_tff", "pulse_latch", "power_header", "output_latch"]
+CELLS = ["ring_inv", "ring_nand", "trim_unit", "level_tap", "tspc_tff", "pulse_latch", "power_header", "output_latch"]
 INTERVALS = [0.7e-9, 0.9e-9, 1.1e-9]
 
 
