@@ -15,22 +15,38 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
-# Stage slots and the main row, in um
+# Stage slots, in um
 PITCH = 2.2
 STAGES = 64
+
+# Ring NANDs: widths scale with beta as in cells/ring_nand.spice
 NAND_A, NAND_B = 0, 31
-# Both NANDs as wide as their neighbours, so that they add almost no shrink
-NAND_BETA = {NAND_A: 1.0, NAND_B: 1.0}
+NAND_BETA = {NAND_A: 1.5, NAND_B: 0.6}
+NAND_WN, NAND_WP, NAND_L = 2.0, 4.0, 0.2
 INV_WN, INV_WP = 1.0, 4.0
 
 # Inverter channel shortened from 0.2 um to give the wider trim its loop delay back
 INV_L = 0.19
-NMOS_TOP = 3.2
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def nand_widths(beta):
+    return snap(NAND_WN * beta), snap(NAND_WP * beta)
+
+
+# Main row, sized by its widest NMOS and PMOS. Every stage keeps the pitch, so a wide NAND
+# makes the row taller, never wider.
+WIDEST_N = max([INV_WN] + [nand_widths(beta)[0] for beta in NAND_BETA.values()])
+WIDEST_P = max([INV_WP] + [nand_widths(beta)[1] for beta in NAND_BETA.values()])
+VSS_RAIL = (0.0, 0.6)
+NMOS_TOP = snap(VSS_RAIL[1] + 0.6 + WIDEST_N)
 PMOS_BOTTOM = NMOS_TOP + 2.6
 RING_TRACKS = [NMOS_TOP + 0.75 + 0.5 * k for k in range(4)]
-VSS_RAIL = (0.0, 0.6)
-VDD_RAIL = (11.0, 11.6)
-MAIN_NWELL = (PMOS_BOTTOM - 0.31, 11.9)
+VDD_RAIL = (snap(PMOS_BOTTOM + WIDEST_P + 1.2), snap(PMOS_BOTTOM + WIDEST_P + 1.8))
+MAIN_NWELL = (PMOS_BOTTOM - 0.31, VDD_RAIL[1] + 0.3)
 TRACK_PITCH, TRACK_W, STRAP_W, VIA_W = 0.5, 0.24, 0.21, 0.19
 
 # Trim units as in the ring: odd node, width and fingers of the load
@@ -39,11 +55,8 @@ TRIM_UNITS = [(1, 0.15, 1), (3, 0.3, 1), (5, 0.6, 1), (13, 1.2, 1)] + [
 # Local driver widths as multiples of the load width
 DRIVER_N, DRIVER_P, DRIVER_L, LOAD_L = 1.5, 3.0, 0.13, 0.34
 
-# Fixed units as in the ring: odd node, width and fingers of each load
-FIXED_UNITS = [(11, 5.0, 4), (25, 5.0, 4), (41, 5.0, 4), (49, 5.0, 4)]
-FIXED_L = 0.15
-
-# TSPC toggle flip-flop as in the schematic: name, kind, drain, gate, source, width
+# TSPC toggle flip-flop as in the schematic: name, kind, drain, gate, source, width and an
+# optional length, TSPC_L when left out
 TSPC = [
     ("n14", "n", "ck_n", "clk", "vss", 0.3), ("n15", "n", "ck", "ck_n", "vss", 0.5),
     ("n3", "n", "y", "t", "vss", 0.3), ("n5", "n", "z", "y", "w", 0.5),
@@ -58,9 +71,13 @@ TSPC = [
 ]
 TSPC_L = 0.13
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
+# Level tap on n42, low at rest, and its dummy on n41
+LEVEL_TAP = [
+    ("n1", "n", "a_n", "a", "vss", 0.3), ("n2", "n", "y", "a_n", "vss", 0.3),
+    ("p1", "p", "a_n", "a", "vddv", 0.6), ("p2", "p", "y", "a_n", "vddv", 0.6),
+]
+LEVEL_L = 0.13
+LEVEL_NODE, LEVEL_DUMMY_NODE = 42, 41
 
 
 class Drawing:
@@ -187,12 +204,12 @@ def draw_dummy(d, x):
 
 def draw_nand(d, x, beta):
     """Gate b left, ring gate a right and next to the output, as in the NMOS stack"""
-    wn, wp = snap(2 * INV_WN * beta), snap(INV_WP * beta)
+    wn, wp = nand_widths(beta)
     n_bottom, p_top = NMOS_TOP - wn, PMOS_BOTTOM + wp
     d.box(ACTIV, x, n_bottom, x + 1.46, NMOS_TOP)
     d.box(ACTIV, x, PMOS_BOTTOM, x + 1.46, p_top)
     for gate in (0.34, 0.92):
-        d.box(POLY, x + gate, n_bottom - 0.18, x + gate + 0.2, p_top + 0.18)
+        d.box(POLY, x + gate, n_bottom - 0.18, x + gate + NAND_L, p_top + 0.18)
 
     # Gate b contact left, gate a contact right of the stack
     d.box(POLY, x, NMOS_TOP + 0.18, x + 0.54, NMOS_TOP + 0.48)
@@ -342,24 +359,37 @@ def trim_block(index, node, width, fingers):
                  {"sel": f"sel_{index}"})
 
 
-def fixed_block(index, node, width, fingers):
-    """Loads on the node pair with their controls on the rails"""
-    loads = [("odd", "n", "vss", "odd", "vss", width, FIXED_L, fingers),
-             ("even", "n", "vddv", "even", "vddv", width, FIXED_L, fingers)]
-    if node >= STAGES // 2:
-        loads.reverse()
-    devices = [("tap", "ptap", None, None, None, 0, 0, 0), *loads]
-    return Block(f"fixed{index}", devices, {"odd": node, "even": node + 1}, {})
+def level_block():
+    """Level tap and its dummy, interleaved so both input tracks span the same length"""
+    wires, _ = ring_wires()
+    taps = sorted([(LEVEL_NODE, ""), (LEVEL_DUMMY_NODE, "dummy_")], key=lambda tap: wires[tap[0]][2])
+
+    # Alternate the two taps device by device, the tap of the left drop first
+    devices = [("tap", "ptap", None, None, None, 0, 0, 0)]
+    for kind in "np":
+        if kind == "p":
+            devices.append(("well", "ntap", None, None, None, 0, 0, 0))
+        for name, device_kind, drain, gate, source, width in LEVEL_TAP:
+            if device_kind != kind:
+                continue
+            for _, prefix in taps:
+                rename = {net: prefix + net for net in ("a", "a_n", "y")}
+                devices.append((prefix + name, kind, rename.get(drain, drain), rename.get(gate, gate),
+                                rename.get(source, source), width, LEVEL_L, 1))
+    return Block("level", devices, {prefix + "a": node for node, prefix in taps}, {"y": "ring_level"})
 
 
 def tspc_block(name, tap, reset, outputs):
     devices = [("tap", "ptap", None, None, None, 0, 0, 0)]
-    for device, kind, drain, gate, source, width in TSPC:
+
+    # Take the NMOS first, so the PMOS share one well whatever the order of the table
+    table = sorted(TSPC, key=lambda entry: entry[1] == "p")
+    for device, kind, drain, gate, source, width, *length in table:
         if kind == "p" and devices[-1][1] != "p":
             devices.append(("well", "ntap", None, None, None, 0, 0, 0))
         rename = {"rst_n": reset}
         devices.append((device, kind, rename.get(drain, drain), rename.get(gate, gate),
-                        rename.get(source, source), width, TSPC_L, 1))
+                        rename.get(source, source), width, length[0] if length else TSPC_L, 1))
     return Block(name, devices, {"clk": tap}, outputs)
 
 
@@ -397,12 +427,12 @@ def build(path):
         d.box(CONT, x, sum(VDD_RAIL) / 2 - 0.08, x + 0.16, sum(VDD_RAIL) / 2 + 0.08)
         x += 0.5
     d.box(NWELL, row_left - 0.4, MAIN_NWELL[0], row_right + 0.4, MAIN_NWELL[1])
-    tallest = max(INV_WP, INV_WP * max(NAND_BETA.values()))
-    d.box(PSD, row_left + 0.2, PMOS_BOTTOM - 0.3, row_right - 0.2, PMOS_BOTTOM + tallest + 0.3)
+    d.box(PSD, row_left + 0.2, PMOS_BOTTOM - 0.3, row_right - 0.2, PMOS_BOTTOM + WIDEST_P + 0.3)
 
-    # Blocks on ring nodes: trim units and the TSPC pair
-    blocks = [trim_block(i, *unit) for i, unit in enumerate(TRIM_UNITS)]
-    blocks += [fixed_block(i, *unit) for i, unit in enumerate(FIXED_UNITS)]
+    # Blocks on ring nodes: level taps, trim units and the TSPC pair. Place the level taps first,
+    # because first-fit packing with them last needs a third band above the row.
+    blocks = [level_block()]
+    blocks += [trim_block(i, *unit) for i, unit in enumerate(TRIM_UNITS)]
     blocks.append(tspc_block("tspc", 8, "rst_n", {"rst_n": "fired", "q": "bit0", "qb": "bit0_n"}))
     blocks.append(tspc_block("tspc_dummy", 9, "vss", {}))
 

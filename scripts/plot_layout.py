@@ -22,9 +22,17 @@ STYLE = [
 ]
 
 
-def main(gds, png, window=None):
+def row_window(cell, x_range):
+    """Window from below the row up to the top of its well, the widest NWell shape"""
+    wells = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (31, 0)]
+    (_, _), (_, top) = max(wells, key=lambda box: box[1][0] - box[0][0])
+    return x_range, (-1.0, top + 1.0)
+
+
+def main(gds, png, x_range=None):
     print(f"plot: reading {gds}")
     cell = gdstk.read_gds(gds).top_level()[0]
+    window = row_window(cell, x_range) if x_range else None
     figure, axes = plt.subplots(2 if window else 1, 1, figsize=(12, 9 if window else 5))
     axes = list(axes) if window else [axes]
 
@@ -44,11 +52,11 @@ def main(gds, png, window=None):
         axis.set_xlabel("x (um)")
         axis.set_ylabel("y (um)")
     axes[0].legend(loc="upper right", fontsize=7, ncol=4)
-    axes[0].set_title("Ring core: 64 stages in folded order, trim units and TSPC in the bands")
+    axes[0].set_title("Ring core: 64 stages in folded order, trim units, level taps and TSPC in the bands")
     figure.tight_layout()
     figure.savefig(png, dpi=110)
     print(f"plot: wrote {png}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], ((-6.0, 36.0), (-1.0, 13.0)))
+    main(sys.argv[1], sys.argv[2], (-6.0, 36.0))
