@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings nand-share clean
 
 all: logic tables core layout extract
 
@@ -110,6 +110,11 @@ seeds: extract
 # writes doc/crossings.rst
 crossings: extract
 	$(PYTHON) scripts/crossings.py
+
+# Shrink of the extracted core at code 128 as designed and with both NANDs at beta 1, outside
+# CI; writes doc/nand_share.rst
+nand-share: extract
+	$(PYTHON) scripts/nand_share.py build/layout/core_merged.spice doc/nand_share.rst
 
 # Project tests
 test: setup

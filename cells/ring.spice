@@ -3,7 +3,7 @@
 .subckt ring pulse_n clear_n n8 n9 n41 n42 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss
 * NAND A, shrink gate and pulse input
 * Both arcs hold an even number of inverters (30 and 32), so the clear leaves A low.
-xa n63 pulse_n n0 vddv vss ring_nand beta=1 $ as its neighbours, so the NANDs add almost no shrink
+xa n63 pulse_n n0 vddv vss ring_nand beta=3.3 $ with B, sets r near 14 ps at code 128
 
 * arc from A to B
 x1 n0 n1 vddv vss ring_inv
@@ -38,7 +38,7 @@ x29 n28 n29 vddv vss ring_inv
 x30 n29 n30 vddv vss ring_inv
 
 * NAND B, shrink gate and clear input
-xb n30 clear_n n31 vddv vss ring_nand beta=1 $ as its neighbours, so the NANDs add almost no shrink
+xb n30 clear_n n31 vddv vss ring_nand beta=2.0 $ wider, so its stretch offsets part of the supply drift of A
 
 * arc from B to A
 x32 n31 n32 vddv vss ring_inv

@@ -21,7 +21,7 @@ STAGES = 64
 
 # Ring NANDs: widths scale with beta as in cells/ring_nand.spice
 NAND_A, NAND_B = 0, 31
-NAND_BETA = {NAND_A: 1.5, NAND_B: 0.6}
+NAND_BETA = {NAND_A: 3.3, NAND_B: 2.0}
 NAND_WN, NAND_WP, NAND_L = 2.0, 4.0, 0.2
 INV_WN, INV_WP = 1.0, 4.0
 
