@@ -1,8 +1,9 @@
 * Malrit logic, co-simulated in Icarus
-.subckt malrit_logic clk rail_good fired stopped bit0_n trim_0 trim_1 trim_2 trim_3 trim_4
-+ trim_5 trim_6 trim_7 arm ready valid latch_en over_d code_hi_0 code_hi_1 code_hi_2 code_hi_3
-+ code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8 sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6
-+ sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 VDDV VSS
+.subckt malrit_logic clk rail_good fired stopped bit0_n ring_level trim_0 trim_1 trim_2 trim_3
++ trim_4 trim_5 trim_6 trim_7 arm ready valid latch_en over_d code_hi_0 code_hi_1 code_hi_2
++ code_hi_3 code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8 sel_0 sel_1 sel_2 sel_3 sel_4
++ sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18
++ VDDV VSS
 
 * Input buffers on the nets that move during a conversion
 xin_clk clk_b clk VDDV VSS sg13g2_buf_1
@@ -10,6 +11,7 @@ xin_rail_good rail_good_b rail_good VDDV VSS sg13g2_buf_1
 xin_fired fired_b fired VDDV VSS sg13g2_buf_1
 xin_stopped stopped_b stopped VDDV VSS sg13g2_buf_1
 xin_bit0_n bit0_n_b bit0_n VDDV VSS sg13g2_buf_1
+xin_ring_level ring_level_b ring_level VDDV VSS sg13g2_buf_1
 
 * The trim pins are static while the ring runs, so the bridge reads them directly and a
 * capacitor stands for the input of the trim latch
@@ -26,12 +28,12 @@ ctrim_7 trim_7 VSS 2f
 * Set every bridge delay and the model's output delay to 20 ps, because
 * XSPICE defaults to 1 ns. The levels follow the deck's global parameter vdd, but the upper
 * code bits and the selects leave at unit level and work the switches at the end.
-ain [clk_b rail_good_b fired_b stopped_b bit0_n_b trim_7 trim_6 trim_5 trim_4 trim_3
-+ trim_2 trim_1 trim_0]
-+ [d_clk d_rail_good d_fired d_stopped d_bit0_n d_trim_7 d_trim_6 d_trim_5 d_trim_4 d_trim_3
-+ d_trim_2 d_trim_1 d_trim_0] to_digital
-alogic [d_clk d_rail_good d_fired d_stopped d_bit0_n d_trim_7 d_trim_6 d_trim_5 d_trim_4
-+ d_trim_3 d_trim_2 d_trim_1 d_trim_0]
+ain [clk_b rail_good_b fired_b stopped_b bit0_n_b ring_level_b trim_7 trim_6 trim_5 trim_4
++ trim_3 trim_2 trim_1 trim_0]
++ [d_clk d_rail_good d_fired d_stopped d_bit0_n d_ring_level d_trim_7 d_trim_6 d_trim_5
++ d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0] to_digital
+alogic [d_clk d_rail_good d_fired d_stopped d_bit0_n d_ring_level d_trim_7 d_trim_6 d_trim_5
++ d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0]
 + [d_arm d_ready d_valid d_latch_en d_over_d d_code_8 d_code_7 d_code_6 d_code_5 d_code_4
 + d_code_3 d_code_2 d_code_1 d_code_0 d_sel_18 d_sel_17 d_sel_16 d_sel_15 d_sel_14 d_sel_13
 + d_sel_12 d_sel_11 d_sel_10 d_sel_9 d_sel_8 d_sel_7 d_sel_6 d_sel_5 d_sel_4 d_sel_3 d_sel_2

@@ -89,10 +89,13 @@ vstop stop_src 0 pwl({pwl([(T_START + FULL_SCALE, PULSE)], vdd, stop_at)})
 rstop stop_src stop {SOURCE_OHMS}
 vbit bit_src 0 pwl({bit0_n})
 rbit bit_src bit0_n {SOURCE_OHMS}
+* the ring at rest, since its level reaches only a sampling flip-flop's data pin
+vlevel level_src 0 0
+rlevel level_src ring_level {SOURCE_OHMS}
 {pins}
 
 xpulse start stop arm fired stopped pulse_n vddv vss pulse_latch
-xlogic clk rail_good fired stopped bit0_n {' '.join(TRIM_PINS)} arm ready valid latch_en over_d
+xlogic clk rail_good fired stopped bit0_n ring_level {' '.join(TRIM_PINS)} arm ready valid latch_en over_d
 + code_hi_0 code_hi_1 code_hi_2 code_hi_3 code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8
 + {' '.join(f"sel_{bit}" for bit in range(19))} vddv vss malrit_logic
 

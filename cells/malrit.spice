@@ -14,8 +14,8 @@ xcore pulse_n arm fired bit0 bit0_n ring_level sel_0 sel_1 sel_2 sel_3 sel_4 sel
 + sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 vddv vss core
 
 * control, counter and trim latch, kit standard cells
-xlogic clk rail_good fired stopped bit0_n trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6 trim_7
-+ arm ready_d valid_d latch_en over_d
+xlogic clk rail_good fired stopped bit0_n ring_level trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6
++ trim_7 arm ready_d valid_d latch_en over_d
 + code_hi_0 code_hi_1 code_hi_2 code_hi_3 code_hi_4 code_hi_5 code_hi_6 code_hi_7 code_hi_8
 + sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14
 + sel_15 sel_16 sel_17 sel_18 vddv vss malrit_logic
@@ -32,6 +32,7 @@ cw_fired fired vss 4f
 cw_stopped stopped vss 3f
 cw_bit0 bit0 vss 3f
 cw_bit0_n bit0_n vss 3f
+cw_ring_level ring_level vss 3f
 cw_rail_good rail_good vss 3f
 cw_latch_en latch_en vss 5f
 cw_sel_0 sel_0 vss 5f

@@ -9,6 +9,7 @@ module malrit_ctrl (
     input  logic stopped,
     input  logic bit1,
     input  logic full,
+    input  logic ring_level,
     output logic arm,
     output logic ready,
     output logic valid,
@@ -42,6 +43,7 @@ module malrit_ctrl (
     logic       bit1_last;
     logic [2:0] equal_count;
     logic [1:0] full_sync;
+    logic [1:0] level_sync;
     logic       idle;
 
     // Synchronise the release of reset
@@ -71,17 +73,25 @@ module malrit_ctrl (
         .gated_clk(gated_clk)
     );
 
-    // Sample counter bit 1 and the full flag. These flip-flops are reset
-    // by arm, because their own clock is stopped outside RUN.
+    // Sample counter bit 1, the full flag and the ring level. These
+    // flip-flops are reset by arm, because their own clock is stopped
+    // outside RUN. The ring level moves on every pass, but the last pass
+    // comes at most two loops (13 ns) after bit 1 last moved, and the
+    // last gated sample is taken at least 30 ns after that move. LATCH
+    // therefore reads a level that was static when sampled. A saturated
+    // count ends RUN with the pulse still running, and full then sets
+    // over whatever that sample resolves to.
     always_ff @(posedge gated_clk or negedge arm) begin
         if (!arm) begin
-            bit1_sync <= 2'b00;
-            bit1_last <= 1'b0;
-            full_sync <= 2'b00;
+            bit1_sync  <= 2'b00;
+            bit1_last  <= 1'b0;
+            full_sync  <= 2'b00;
+            level_sync <= 2'b00;
         end else begin
-            bit1_sync <= {bit1_sync[0], bit1};
-            bit1_last <= bit1_sync[1];
-            full_sync <= {full_sync[0], full};
+            bit1_sync  <= {bit1_sync[0], bit1};
+            bit1_last  <= bit1_sync[1];
+            full_sync  <= {full_sync[0], full};
+            level_sync <= {level_sync[0], ring_level};
         end
     end
 
@@ -133,8 +143,9 @@ module malrit_ctrl (
     assign ready    = state[3];
     assign latch_en = state[2];
 
-    // Flag a missing stop or a saturated count
-    assign over_d = !stopped || full;
+    // Flag a missing stop, a saturated count, or a ring left out of its
+    // rest state (a stop after the loop filled, or a stretching pulse)
+    assign over_d = !stopped || full || level_sync[1];
 
     // Load the trim in OFF and CLEAR1 only. The trim latch closes on the
     // edge that leaves either state, so the ring is cleared for the two

@@ -8,6 +8,7 @@ module malrit_logic (
     input  logic        fired,
     input  logic        stopped,
     input  logic        bit0_n,
+    input  logic        ring_level,
     input  logic [7:0]  trim,
     output logic        arm,
     output logic        ready,
@@ -24,18 +25,19 @@ module malrit_logic (
     logic [7:0] trim_held;
 
     malrit_ctrl ctrl (
-        .clk      (clk),
-        .rail_good(rail_good),
-        .fired    (fired),
-        .stopped  (stopped),
-        .bit1     (code_hi[0]),
-        .full     (full),
-        .arm      (arm),
-        .ready    (ready),
-        .valid    (valid),
-        .latch_en (latch_en),
-        .over_d   (over_d),
-        .trim_load(trim_load)
+        .clk       (clk),
+        .rail_good (rail_good),
+        .fired     (fired),
+        .stopped   (stopped),
+        .bit1      (code_hi[0]),
+        .full      (full),
+        .ring_level(ring_level),
+        .arm       (arm),
+        .ready     (ready),
+        .valid     (valid),
+        .latch_en  (latch_en),
+        .over_d    (over_d),
+        .trim_load (trim_load)
     );
 
     // Release the counter with the start

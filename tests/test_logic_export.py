@@ -152,3 +152,12 @@ def test_macro_wires_trim_and_selects():
     for bit in range(19):
         assert logic[f"sel_{bit}"] == f"sel_{bit}"
         assert core[f"sel_{bit}"] == f"sel_{bit}"
+
+
+def test_macro_wires_ring_level():
+    text = (ROOT / "cells" / "malrit.spice").read_text()
+    logic = dict(zip(rtl_pins(), instance_nodes(text, "xlogic")[:-1]))
+    core_pins = subckt_pins((ROOT / "cells" / "core.spice").read_text(), "core")
+    core = dict(zip(core_pins, instance_nodes(text, "xcore")[:-1]))
+    assert logic["ring_level"] == core["ring_level"] == "ring_level"
+    assert logic["bit0_n"] == core["bit0_n"]

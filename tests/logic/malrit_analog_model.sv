@@ -9,13 +9,17 @@ module malrit_analog_model (
     output logic fired,
     output logic stopped,
     output logic bit0,
-    output logic bit0_n
+    output logic bit0_n,
+    output logic ring_level
 );
 
     // Ring settings, set by the testbench for each conversion
     int      passes = 1;
     realtime loop_ns = 4.0;
     realtime tap_ns = 1.0;
+    // Leave the ring in its other static state after the last pass, as a
+    // pulse that fills the loop does
+    bit      stands = 1'b0;
 
     realtime last_pass_ns = 0.0;
     int      pass_count = 0;
@@ -24,9 +28,10 @@ module malrit_analog_model (
 
     // Power up unknown until the control disarms the latch
     initial begin
-        fired   = 1'bx;
-        stopped = 1'bx;
-        bit0    = 1'bx;
+        fired      = 1'bx;
+        stopped    = 1'bx;
+        bit0       = 1'bx;
+        ring_level = 1'bx;
     end
 
     // Capture the edges while armed, clear on disarm
@@ -46,10 +51,11 @@ module malrit_analog_model (
         @(arm);
     end
 
-    // Hold the TSPC flip-flop in reset until fired
+    // Hold the TSPC flip-flop in reset and the ring at rest until fired
     always begin
         wait (fired === 1'b0);
-        bit0 <= 1'b0;
+        bit0       <= 1'b0;
+        ring_level <= 1'b0;
         @(fired);
     end
 
@@ -59,7 +65,8 @@ module malrit_analog_model (
     always @(negedge fired)
         conversion++;
 
-    // Circulate the pulse, one toggle of bit 0 a pass
+    // Circulate the pulse, one toggle of bit 0 a pass, and pass the level
+    // tap half a loop after the counter's tap
     initial begin
         forever begin
             @(posedge fired);
@@ -71,8 +78,19 @@ module malrit_analog_model (
                 bit0 = ~bit0;
                 pass_count++;
                 last_pass_ns = $realtime;
-                if (i < passes - 1)
-                    #(loop_ns);
+                if (i < passes - 1 || stands) begin
+                    #(loop_ns / 2);
+                    if (conversion != own)
+                        break;
+                    ring_level = 1'b1;
+                    if (i == passes - 1)
+                        break;
+                    #(loop_ns / 8);
+                    if (conversion != own)
+                        break;
+                    ring_level = 1'b0;
+                    #(loop_ns * 3 / 8);
+                end
             end
         end
     end

@@ -11,7 +11,7 @@ module malrit_logic_tb;
     logic       rail_good = 1'b0;
     logic       start = 1'b0;
     logic       stop = 1'b0;
-    logic       fired, stopped, bit0, bit0_n;
+    logic       fired, stopped, bit0, bit0_n, ring_level;
     logic       arm, ready, valid, latch_en, over_d;
     logic [8:0] code_hi;
     logic [7:0] trim = 8'd147;
@@ -37,29 +37,31 @@ module malrit_logic_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     malrit_logic dut (
-        .clk      (clk),
-        .rail_good(rail_good),
-        .fired    (fired),
-        .stopped  (stopped),
-        .bit0_n   (bit0_n),
-        .trim     (trim),
-        .arm      (arm),
-        .ready    (ready),
-        .valid    (valid),
-        .latch_en (latch_en),
-        .over_d   (over_d),
-        .code_hi  (code_hi),
-        .sel      (sel)
+        .clk       (clk),
+        .rail_good (rail_good),
+        .fired     (fired),
+        .stopped   (stopped),
+        .bit0_n    (bit0_n),
+        .ring_level(ring_level),
+        .trim      (trim),
+        .arm       (arm),
+        .ready     (ready),
+        .valid     (valid),
+        .latch_en  (latch_en),
+        .over_d    (over_d),
+        .code_hi   (code_hi),
+        .sel       (sel)
     );
 
     malrit_analog_model analog (
-        .arm    (arm),
-        .start  (start),
-        .stop   (stop),
-        .fired  (fired),
-        .stopped(stopped),
-        .bit0   (bit0),
-        .bit0_n (bit0_n)
+        .arm       (arm),
+        .start     (start),
+        .stop      (stop),
+        .fired     (fired),
+        .stopped   (stopped),
+        .bit0      (bit0),
+        .bit0_n    (bit0_n),
+        .ring_level(ring_level)
     );
 
     // Model the output latch
@@ -208,7 +210,8 @@ module malrit_logic_tb;
     // Run one conversion and check its code
     task automatic convert(input int passes, input realtime loop_ns, input realtime phase,
                            input bit with_stop, input int expected, input bit expect_over,
-                           input bit saturates = 1'b0);
+                           input bit saturates = 1'b0, input realtime stop_ns = 0.6,
+                           input bit stands = 1'b0);
         realtime closed, started;
         int waited;
         waited = 0;
@@ -222,14 +225,21 @@ module malrit_logic_tb;
         analog.passes = passes;
         analog.loop_ns = loop_ns;
         analog.tap_ns = loop_ns / 4;
+        analog.stands = stands;
         start = 1'b1;
         started = $realtime;
-        #0.6;
-        if (with_stop)
-            stop = 1'b1;
-        #0.5;
-        start = 1'b0;
-        stop = 1'b0;
+        fork
+            begin
+                #1.1;
+                start = 1'b0;
+            end
+            if (with_stop) begin
+                #(stop_ns);
+                stop = 1'b1;
+                #0.5;
+                stop = 1'b0;
+            end
+        join
 
         fork
             @(posedge valid);
@@ -243,6 +253,9 @@ module malrit_logic_tb;
         end
         #SLACK;
         closed = latch_fall;
+        if (with_stop)
+            check(started + stop_ns < closed,
+                  $sformatf("stop at %0.2f ns came after the latch closed", stop_ns));
 
         if (saturates)
             check(code_held[9:1] == 9'h1ff && over_held === 1'b1,
@@ -276,6 +289,9 @@ module malrit_logic_tb;
     const realtime phases[6] = '{0.3, 1.1, 1.9, 2.6, 3.4, 4.3};
     const int slow_passes[4] = '{24, 25, 62, 63};
     const int fast_passes[3] = '{17, 100, 101};
+    const realtime late_stops[4] = '{4.0, 8.0, 20.0, 35.0};
+    const realtime late_loops[4] = '{3.0, 4.0, 6.5, 2.6};
+    const int stretched[2] = '{450, 301};
 
     initial begin
         $display("power-up");
@@ -358,8 +374,18 @@ module malrit_logic_tb;
                     convert(fast_passes[k], fast[i], phases[j], 1'b1, fast_passes[k], 1'b0);
 
         $display("no stop");
-        convert(1, 4.0, 1.2, 1'b0, 1, 1'b1);
+        convert(1, 4.0, 1.2, 1'b0, 1, 1'b1, 1'b0, 0.6, 1'b1);
         check(valid === 1'b1, "valid low after a conversion with no stop");
+
+        $display("stop after the loop has filled, before DONE");
+        foreach (late_stops[i])
+            convert(1, late_loops[i], phases[i], 1'b1, 1, 1'b1, 1'b0, late_stops[i], 1'b1);
+        convert(5, 4.0, 1.3, 1'b1, 5, 1'b0);
+
+        $display("stretching pulse");
+        foreach (stretched[i])
+            convert(stretched[i], fast[i], phases[i + 2], 1'b1, stretched[i], 1'b1, 1'b0, 0.6, 1'b1);
+        convert(37, 3.0, 0.7, 1'b1, 37, 1'b0);
 
         $display("saturation");
         convert(1100, 2.6, 0.9, 1'b1, 0, 1'b1, 1'b1);

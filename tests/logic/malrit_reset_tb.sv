@@ -10,7 +10,7 @@ module malrit_reset_tb;
     logic       rail_good = 1'b0;
     logic       start = 1'b0;
     logic       stop = 1'b0;
-    logic       fired, stopped, bit0, bit0_n;
+    logic       fired, stopped, bit0, bit0_n, ring_level;
     logic       arm, ready, valid, latch_en, over_d;
     logic [8:0] code_hi;
     logic [7:0] trim = 8'd147;
@@ -26,29 +26,31 @@ module malrit_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     malrit_logic dut (
-        .clk      (clk),
-        .rail_good(rail_good),
-        .fired    (fired),
-        .stopped  (stopped),
-        .bit0_n   (bit0_n),
-        .trim     (trim),
-        .arm      (arm),
-        .ready    (ready),
-        .valid    (valid),
-        .latch_en (latch_en),
-        .over_d   (over_d),
-        .code_hi  (code_hi),
-        .sel      (sel)
+        .clk       (clk),
+        .rail_good (rail_good),
+        .fired     (fired),
+        .stopped   (stopped),
+        .bit0_n    (bit0_n),
+        .ring_level(ring_level),
+        .trim      (trim),
+        .arm       (arm),
+        .ready     (ready),
+        .valid     (valid),
+        .latch_en  (latch_en),
+        .over_d    (over_d),
+        .code_hi   (code_hi),
+        .sel       (sel)
     );
 
     malrit_analog_model analog (
-        .arm    (arm),
-        .start  (start),
-        .stop   (stop),
-        .fired  (fired),
-        .stopped(stopped),
-        .bit0   (bit0),
-        .bit0_n (bit0_n)
+        .arm       (arm),
+        .start     (start),
+        .stop      (stop),
+        .fired     (fired),
+        .stopped   (stopped),
+        .bit0      (bit0),
+        .bit0_n    (bit0_n),
+        .ring_level(ring_level)
     );
 
     // Start checking two clocks after the synchroniser releases
@@ -81,13 +83,15 @@ module malrit_reset_tb;
     always @(posedge valid) results++;
 
     // Start a conversion once ready
-    task automatic convert(input int passes, input realtime loop_ns, input bit with_stop);
+    task automatic convert(input int passes, input realtime loop_ns, input bit with_stop,
+                           input bit stands = 1'b0);
         wait (ready === 1'b1);
         @(posedge clk);
         #1.3;
         analog.passes = passes;
         analog.loop_ns = loop_ns;
         analog.tap_ns = loop_ns / 4;
+        analog.stands = stands;
         start = 1'b1;
         #0.6;
         stop = with_stop;
@@ -109,12 +113,14 @@ module malrit_reset_tb;
         $display("conversions");
         convert(5, 4.0, 1'b1);
         convert(30, 6.5, 1'b1);
-        convert(1, 4.0, 1'b0);
+        convert(1, 4.0, 1'b0, 1'b1);
+        convert(200, 3.0, 1'b1, 1'b1);
 
         $display("rail drop during a conversion");
         wait (ready === 1'b1);
         analog.passes = 400;
         analog.loop_ns = 3.0;
+        analog.stands = 1'b0;
         #2.2;
         start = 1'b1;
         #1.0;
