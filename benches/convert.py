@@ -4,8 +4,8 @@
 import os
 import sys
 
-from macro import (PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, reads,
-                   report_cpu, run_all)
+from macro import (PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
+                   reads, report_cpu, run_all)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import code_steps, error_lsb, solve  # noqa: E402
@@ -39,10 +39,17 @@ def intervals(process):
     return INTERVALS + ([FULL_SCALE[process]] if process in FULL_SCALE else [])
 
 
+# Tref once more at the end of the second chain, against the first chain's first conversion
+REPEAT = 0.6e-9
+
+
 def main_cases(process):
     """Two chains, so that each deck pays the wake-up once and the two run side by side."""
     inputs = intervals(process)
-    return [chain("first", inputs[:3], process), chain("second", inputs[3:], process)]
+    cases = [chain("first", inputs[:3], process), chain("second", inputs[3:] + [REPEAT], process)]
+    for case in cases:
+        case.count_passes = True
+    return cases
 
 
 def odd_case(process):
@@ -69,7 +76,7 @@ def sequence_cases(process, vdd):
         f"meas tran valid_low min v(valid) from=$&valid_1 to={held.stop_at - 1e-9:.6g}",
     ]
 
-    trim_change = chain("trim_change", [interval, interval], process)
+    trim_change = chain("trim_change", [interval, interval], process, start=T_START)
     trim_change.trim = SEQUENCE_TRIM
     trim_change.trim_change = (T_START + TRIM_WRITE, NEW_TRIM)
     moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
@@ -126,13 +133,21 @@ def convert(process, vdd, jobs):
     for case in cases:
         case.trim = trim
     done = run_all(cases, jobs)
-    codes, overs = [], 0
+    codes, overs, passes = [], 0, []
     for case, text, _ in done:
         for value, over in reads(case, text, vdd):
             codes.append(value)
             overs += over
-    for value, t in zip(codes, intervals(process)):
-        print(f"code_t{round(t * 1e12)}ps = {value}")
+        passes += pass_counts(case, text, vdd)
+    repeated = codes.pop()
+    for value, t, count in zip(codes, intervals(process), passes):
+        print(f"code_t{round(t * 1e12)}ps = {value}, {count} rises at the buffered tap")
+    print(f"code_t{round(REPEAT * 1e12)}ps_chained = {repeated}, {passes[-1]} rises at the buffered tap")
+
+    # the code counts every pass but the last, which dies in the ring or at the TSPC
+    for value, count in zip(codes + [repeated], passes):
+        print(f"pass_count_error = {count - value}")
+    print(f"repeat_code_error = {abs(repeated - codes[INTERVALS.index(REPEAT)])}")
     odd, overs = odd_count(process, vdd, codes, overs, trim)
 
     calibration = solve(codes[INTERVALS.index(REFERENCES[0])], codes[INTERVALS.index(REFERENCES[1])])

@@ -3,7 +3,7 @@
 
 import sys
 
-from macro import FOLLOW_DELAY, PULSE, ROOT, Case, conversion_time, corner, reads, report_cpu, run_all
+from macro import FOLLOW_DELAY, ROOT, T_START, Case, conversion_time, corner, reads, report_cpu, run_all
 
 sys.path.insert(0, str(ROOT))
 from malrit.measure import parse_figures  # noqa: E402
@@ -14,19 +14,16 @@ LATE = [8e-9, 20e-9]
 PLAIN = 0.6e-9
 INPUTS = LATE + [PLAIN]
 
-# The deck costs about a CPU-second for every nanosecond it runs, so the first start comes once
-# the wake-up row (50 ns after enable) has armed the macro, and the trim code is one of large
-# shrink, so that the plain conversion counts only a few passes. Neither moves an over flag.
-START = 60e-9
+# a code of large shrink, so that the plain conversion counts only a few passes
 TRIM = 200
 
 
 def late_case(process, vdd):
     """The three conversions in one deck, each started one clock after ready rises again."""
     # a late stop leaves the ring standing after one loop, so it counts as a short input
-    stop_at = START + sum(conversion_time(0.0, process) + t for t in LATE) + conversion_time(PLAIN, process)
-    case = Case("late", [(START, PULSE)], [(START + INPUTS[0], PULSE)], reads=len(INPUTS),
-                stop_at=stop_at, follow=INPUTS[1:], follow_delay=FOLLOW_DELAY, trim=TRIM)
+    stop_at = T_START + sum(conversion_time(0.0, process) + t for t in LATE) + conversion_time(PLAIN, process)
+    case = Case("late", [], [], reads=len(INPUTS), stop_at=stop_at, follow=INPUTS,
+                follow_delay=FOLLOW_DELAY, trim=TRIM)
     case.extra_saves = ["v(start)", "v(stop)"]
     threshold = vdd / 2
     for read in range(1, len(INPUTS) + 1):

@@ -19,7 +19,7 @@ rstop stop_src stop 50
 
 * Hold the trim at the default code, because the host's trim register keeps driving
 * the pins in power-down. Each pin reaches only gates on the unpowered rail.
-.param trim_code=131
+.param trim_code=128
 vtrim_0 trim_0_src 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 rtrim_0 trim_0_src trim_0 50
 vtrim_1 trim_1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}

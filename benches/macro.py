@@ -19,7 +19,7 @@ LOGIC = {
     "transistors": ROOT / "build/logic/malrit_logic.spice",
 }
 # trim code on the macro's pins, about 14 ps at tt on the nominal die
-DEFAULT_TRIM = 131
+DEFAULT_TRIM = 128
 TRIM_PINS = [f"trim_{bit}" for bit in range(8)]
 
 
@@ -29,12 +29,14 @@ SOURCE_OHMS = 50
 CLOCK_PERIOD = 5e-9
 EN_RISE = 2e-9
 OUTPUT_LOAD = "5f"
-# A start 40 ns after enable gave a 0.6 ns code one above that of a start at 80 ns, so the
-# start stays at 80 ns.
-T_START = 80e-9
+# first start of a case with fixed edges, one clock after ready at the slowest corner
+T_START = 42e-9
 PULSE = 0.5e-9
-# a start within 50 ps of ready lost codes at ss_cold, so each chained start waits one clock
+# a chained start comes one clock after ready, as a host on the same clock would give it
 FOLLOW_DELAY = 5e-9
+
+# bits of the pass counter, which must hold the longest conversion's passes
+PASS_BITS = 10
 
 # CPU time of every ngspice run of this bench
 CPU_SECONDS = []
@@ -63,6 +65,7 @@ class Case:
     idle_after: float = 0.0
     trim: int = DEFAULT_TRIM
     trim_change: tuple = None
+    count_passes: bool = False
 
 
 def corner():
@@ -99,10 +102,14 @@ def conversion(name, interval, process, start_high=PULSE, stop_high=PULSE, start
                 stop_at=start + conversion_time(interval, process))
 
 
-def chain(name, inputs, process):
-    """Conversions in one deck, each started one clock after ready rises again."""
-    return Case(name, [(T_START, PULSE)], [(T_START + inputs[0], PULSE)], reads=len(inputs),
-                stop_at=T_START + sum(conversion_time(t, process) for t in inputs),
+def chain(name, inputs, process, start=None):
+    """Conversions in one deck, each started one clock after ready rises, or the first at start."""
+    if start is None:
+        return Case(name, [], [], reads=len(inputs),
+                    stop_at=T_START + sum(conversion_time(t, process) for t in inputs),
+                    follow=inputs, follow_delay=FOLLOW_DELAY)
+    return Case(name, [(start, PULSE)], [(start + inputs[0], PULSE)], reads=len(inputs),
+                stop_at=start + sum(conversion_time(t, process) for t in inputs),
                 follow=inputs[1:], follow_delay=FOLLOW_DELAY)
 
 
@@ -166,6 +173,11 @@ def deck(case, process, vdd, header, netlist):
     saves = ["v(" + name + ")" for name in OUTPUTS] + case.extra_saves
     if counted:
         saves.append("v(done)")
+    if case.count_passes:
+        if not case.follow:
+            raise SystemExit(f"error: {case.name}: passes are counted only in chained decks")
+        lines += [""] + pass_counter(netlist)
+        saves += [f"v(passes_{bit})" for bit in range(PASS_BITS)]
     lines += [
         "",
         "* The trim selects tie the logic to 19 points around the ring, and Sparse 1.3 then",
@@ -189,7 +201,10 @@ def deck(case, process, vdd, header, netlist):
         lines.append(f"meas tran valid_{read} when v(valid)={threshold} rise={read}")
         for name in OUTPUTS[:11]:
             lines.append(f"meas tran read{read}_{name} find v({name}) at=$&valid_{read}")
-    if case.enable and case.starts:
+        if case.count_passes:
+            for bit in range(PASS_BITS):
+                lines.append(f"meas tran read{read}_passes_{bit} find v(passes_{bit}) at=$&valid_{read}")
+    if case.enable:
         lines.append(f"meas tran armed_at when v(ready)={threshold} rise=1")
     lines += case.extra_measures
     lines += ["rusage time", ".endc", ".end"]
@@ -223,8 +238,10 @@ def counters(case):
         "aedges [ready valid] [d_ready d_valid] edge_in",
         "ahigh d_high edge_high",
     ]
+    # a case without fixed edges starts its first conversion after the first ready
+    first_ready = 2 if case.starts else 1
     last = "d_high"
-    for count in range(1, max(2, len(case.follow) + 1) + 1):
+    for count in range(1, max(2, len(case.follow) + first_ready) + 1):
         lines.append(f"aready_{count} {last} d_ready NULL NULL d_ready_{count} NULL edge_flop")
         last = f"d_ready_{count}"
     last = "d_high"
@@ -243,7 +260,7 @@ def counters(case):
         for index, interval in enumerate(case.follow, 1):
             # the stop leaves the interval after the start through two equal paths
             lines += [
-                f"await_{index} d_ready_{index + 1} d_go_{index} edge_wait",
+                f"await_{index} d_ready_{index + first_ready - 1} d_go_{index} edge_wait",
                 f"astart_late_{index} d_go_{index} d_start_late_{index} edge_pulse",
                 f"astart_end_{index} d_start_late_{index} d_start_end_{index} edge_not",
                 f"astart_{index} [d_go_{index} d_start_end_{index}] d_start_{index} edge_and",
@@ -280,6 +297,31 @@ def counters(case):
         ".model edge_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
     ]
     return lines
+
+
+def pass_counter(netlist):
+    """XSPICE ripple counter of the rises of the TSPC's buffered clock, cleared while arm is low."""
+    tap = "xdut.xcore." + probe(netlist, "xtff.ck")
+    lines = [
+        "* count the rises of the buffered tap in each conversion, cleared while arm is low",
+        f"apasses_in [{tap} xdut.arm] [d_tap d_arm] edge_in",
+        "apasses_clear d_arm d_arm_n edge_not",
+    ]
+    clock = "d_tap"
+    for bit in range(PASS_BITS):
+        lines.append(f"apasses_{bit} d_passes_{bit}_n {clock} NULL d_arm_n d_passes_{bit} d_passes_{bit}_n edge_flop")
+        clock = f"d_passes_{bit}_n"
+    lines.append(f"apasses_out [{' '.join(f'd_passes_{bit}' for bit in range(PASS_BITS))}] "
+                 f"[{' '.join(f'passes_{bit}' for bit in range(PASS_BITS))}] edge_out")
+    return lines
+
+
+def pass_counts(case, text, vdd):
+    """Rises of the buffered tap counted in every conversion that a case reads."""
+    names = [f"read{read}_passes_{bit}" for read in range(1, case.reads + 1) for bit in range(PASS_BITS)]
+    values = parse_figures(text, names)
+    return [code_from_levels([values[f"read{read}_passes_{bit}"] for bit in range(PASS_BITS)], vdd)
+            for read in range(1, case.reads + 1)]
 
 
 def run(case, folder):

@@ -3,7 +3,7 @@
 
 import sys
 
-from macro import FOLLOW_DELAY, ROOT, T_START, chain, corner, find_trim, reads, report_cpu, run_all
+from macro import FOLLOW_DELAY, ROOT, chain, corner, find_trim, reads, report_cpu, run_all
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import error_lsb, solve  # noqa: E402
@@ -20,8 +20,9 @@ def main():
     # again. The references calibrate the full-scale code, so a re-arm that leaves
     # anything behind moves the line as well as the code.
     conversions = chain("chain", [FULL_SCALE] + REFERENCES, process)
-    conversions.extra_measures = [f"meas tran ready_again when v(ready)={vdd / 2} rise=2",
-                            f"meas tran second_start when v(start)={vdd / 2} rise=2"]
+    conversions.extra_measures = [f"meas tran first_start when v(start)={vdd / 2} rise=1",
+                                  f"meas tran ready_again when v(ready)={vdd / 2} rise=2",
+                                  f"meas tran second_start when v(start)={vdd / 2} rise=2"]
     conversions.extra_saves = ["v(start)"]
     conversions.trim = find_trim()
 
@@ -31,7 +32,7 @@ def main():
     overs = sum(over for _, over in results)
     calibration = solve(reference, reference2)
     worst, _ = error_lsb(calibration, [full_scale], [FULL_SCALE])
-    edges = parse_figures(text, ["ready_again", "second_start"])
+    edges = parse_figures(text, ["first_start", "ready_again", "second_start"])
     ready, second = edges["ready_again"], edges["second_start"]
     if not 0 < second - ready - FOLLOW_DELAY < 1e-9:
         raise SystemExit(f"error: the second start came {(second - ready) * 1e9:.3g} ns after ready, "
@@ -43,7 +44,7 @@ def main():
     print(f"start_after_ready_ns = {(second - ready) * 1e9:.4g}")
     print(f"code_error_lsb = {worst:.4g}")
     print(f"over_flags = {overs}")
-    print(f"rate_msps = {rate_msps(T_START, ready):.4g}")
+    print(f"rate_msps = {rate_msps(edges['first_start'], ready):.4g}")
     report_cpu()
 
 

@@ -107,8 +107,9 @@ let trim_code = $found_s
 let trim_low_ps = $r_low_s
 let trim_high_ps = $r_high_s
 let trim_step_ps = (trim_high_ps - trim_low_ps) / 255
-let resolution_untrimmed_ps = trim_low_ps + (trim_high_ps - trim_low_ps) * 131 / 255
-print resolution_ps trim_code trim_low_ps trim_high_ps trim_step_ps resolution_untrimmed_ps
+* r at the default code 128, interpolated between codes 0 and 255, not simulated
+let untrimmed_interpolated_ps = trim_low_ps + (trim_high_ps - trim_low_ps) * 128 / 255
+print resolution_ps trim_code trim_low_ps trim_high_ps trim_step_ps untrimmed_interpolated_ps
 let loop_ns = $loop_low_s
 print loop_ns
 let loop_ns = $loop_high_s

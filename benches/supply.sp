@@ -64,6 +64,10 @@ let r_low = (width_a - width_b) / 6 * 1e12
 let loop_low = (arrival_b - arrival_a) / 6 * 1e9
 set r_low_s = "$&r_low"
 set loop_low_s = "$&loop_low"
+* The shrink per pass swings by about 1.5 ps over some 18 passes, with a phase that moves with
+* the supply, so the held-code runs average passes 2 to 22. Their length allows the loop at 1.08 V.
+let tlong = (13 + 23 * 1.25 * loop_low) * 1e-9
+set tlong_s = "$&tlong"
 
 alterparam code = 255
 reset
@@ -90,14 +94,14 @@ end
 set found_s = "$&found"
 alterparam code = $found_s
 reset
-tran 20p 70n 0 20p
+tran 20p $tlong_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=22 targ v(xcore.xring.n16) val=$&th fall=22
 meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
-meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
-let r_found = (width_a - width_b) / 6 * 1e12
-let loop_found = (arrival_b - arrival_a) / 6 * 1e9
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=22
+let r_found = (width_a - width_b) / 20 * 1e12
+let loop_found = (arrival_b - arrival_a) / 20 * 1e9
 set r_found_s = "$&r_found"
 set loop_found_s = "$&loop_found"
 
@@ -111,14 +115,14 @@ set high_volts = "$&high"
 alterparam vsup = $low_volts
 alterparam code = $found_s
 reset
-tran 20p 80n 0 20p
+tran 20p $tlong_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=22 targ v(xcore.xring.n16) val=$&th fall=22
 meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
-meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
-let r_supply_low = (width_a - width_b) / 6 * 1e12
-let loop_supply_low = (arrival_b - arrival_a) / 6 * 1e9
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=22
+let r_supply_low = (width_a - width_b) / 20 * 1e12
+let loop_supply_low = (arrival_b - arrival_a) / 20 * 1e9
 set r_supply_low_s = "$&r_supply_low"
 set loop_supply_low_s = "$&loop_supply_low"
 
@@ -126,14 +130,14 @@ set loop_supply_low_s = "$&loop_supply_low"
 alterparam vsup = $high_volts
 alterparam code = $found_s
 reset
-tran 20p 70n 0 20p
+tran 20p $tlong_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
-meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+meas tran width_b trig v(xcore.xring.n16) val=$&th rise=22 targ v(xcore.xring.n16) val=$&th fall=22
 meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
-meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
-let r_supply_high = (width_a - width_b) / 6 * 1e12
-let loop_supply_high = (arrival_b - arrival_a) / 6 * 1e9
+meas tran arrival_b when v(xcore.xring.n16)=$&th rise=22
+let r_supply_high = (width_a - width_b) / 20 * 1e12
+let loop_supply_high = (arrival_b - arrival_a) / 20 * 1e9
 set r_supply_high_s = "$&r_supply_high"
 set loop_supply_high_s = "$&loop_supply_high"
 

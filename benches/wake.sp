@@ -16,7 +16,7 @@ vstart start 0 0
 vstop stop 0 0
 
 * trim at the default code through 50 ohm
-.param trim_code=131
+.param trim_code=128
 vtrim_0 trim_0_src 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 rtrim_0 trim_0_src trim_0 50
 vtrim_1 trim_1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}

@@ -225,3 +225,58 @@ Review of the first cut and of the trim
        clocks (10 ns, longer than the slowest loop) before it arms.
      - The logic bench's latch checks, and row ``trim_change`` at tt, a write during a
        conversion (exist).
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Both NANDs were as wide as their neighbours, and four fixed load units set about 11
+       of the 14 ps, so the NANDs' width ratio no longer set the shrink.
+     - high
+     - The fixed units are gone. NAND A is 3.3 and NAND B 2.0 times as wide as their
+       neighbours. The inverter ratio and the split of beta were tried first, and a B wider
+       than its neighbours, whose stretch falls with the supply faster than A's shrink, met the
+       supply row (design failures, "Shrink carried by fixed loads").
+     - ``make nand-share`` (doc/nand_share.rst), ring decks at code 128 as designed and with
+       both NANDs at beta 1. Rows ``resolution`` and ``supply_sensitivity`` and the trim rows
+       on the redrawn core (exist).
+   * - D3
+     - The TSPC's floating stack nodes shared charge onto its stored node at the clock edge,
+       so it dropped passes at ss_cold by a number that depended on what came before.
+     - high
+     - A first counter stage whose clocked device sits next to the stored node, with the
+       nodes below it discharged while the clock is low and a weak keeper on the stored node.
+       The first conversion starts one clock after ``ready``, as a host would start it.
+     - Rows ``pass_count`` (the code against the rises of the buffered tap in every
+       conversion) and ``repeat_code`` (Tref first after enable and at the end of a chain), at
+       every corner (exist).
+   * - D4
+     - The untrimmed spread of the seeds is interpolated between codes 0 and 255, but was
+       stated as if simulated.
+     - low
+     - The ring bench prints it as ``untrimmed_interpolated_ps``, and the README says so.
+     - Reading of the ring bench's output.
+   * - D5
+     - The 20 ps step lost 2 codes in a chained conversion at ss_cold, and it had been
+       checked against a 5 ps step at tt only.
+     - medium
+     - *pending*
+     - *pending*
+   * - E2
+     - A stop after the pulse had filled the loop but before DONE left the ring in its other
+       static state with ``stopped`` high, and the code read about 1 with ``over`` low.
+     - high
+     - The core brings out the buffered level of ring node n42 (``ring_level``, low at rest,
+       with a dummy tap on n41), and the control sets ``over`` at DONE when it is high.
+     - Row ``late_stop_over`` (``late`` bench, stops 8 and 20 ns after the start and a plain
+       conversion, every corner) and the logic bench's late-stop and stretching-die cases
+       (exist).

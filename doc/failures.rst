@@ -219,3 +219,38 @@ the 2.0 and 0.9 ns pulses, within the scatter of 20 passes. The buffer also cloc
 pulses narrower than its own clock inputs took, so the counter now counts the passes down to
 the width at which the ring loses the pulse: at ss_cold every code grew by about 28 and the
 offset To fell from 0.39 to 0.04 ns, and each conversion simulates those passes too.
+
+Shrink carried by fixed loads
+-----------------------------
+
+The drawn core of commit 7d094ec took about 11 of its 14 ps from four fixed load units, with
+both NANDs as wide as their neighbours, so the NANDs' width ratio no longer set the shrink.
+The fixed units are gone, and the NANDs carry the shrink again. Three levers were tried in
+turn, each with ring decks of the core alone on copies of an extracted netlist at code 128, tt
+and 27 C, r taken over passes 2 to 22 of a 1.6 ns pulse:
+
+- The inverter ratio, with NAND A at beta 1.5 and B at 0.66: a PMOS of 3, 4, 5, 6 and 7 um
+  against the NMOS's 1 um gave 41.8, 38.6, 34.6, 31.2 and 31.7% from 1.08 to 1.32 V. All
+  miss the supply row, and the ratio stays at 4.
+- The split of beta, with the PMOS at 4 um: B alone (beta 0.44) gave 40.5% and A alone (beta
+  2.28) 31.8%. A's shrink tracks the supply less than B's, and a B wider than its neighbours
+  stretches the pulse by an amount that falls with the supply faster than A's shrink does. A
+  at 3.0 and B at 1.25 gave 25.1%, A at 3.5 and B at 1.6 gave 22.7%, and on the redrawn wiring
+  A at 3.3 and B at 2.0 gave 19.8% at 13.55 ps.
+- A wider trim range was not needed.
+
+NAND A stands at beta 3.3 and B at 2.0, and ``make nand-share`` records the share of the NANDs
+in doc/nand_share.rst. The supply bench holds the code found at 1.2 V and gave 20.1% at tt.
+
+Shrink per pass that swings over some 18 passes
+-----------------------------------------------
+
+The supply bench first measured r over passes 2 to 8, as the ring bench does, and read 30.2% at
+tt on the redrawn core, against 19.8% over passes 2 to 22 of the same core in a ring deck. Ring
+decks at code 129 that measured every pass, with a 5 ps step, showed that the shrink per pass
+rises and falls by about 1.5 ps over some 18 passes: at 1.08 V from 15.8 to 17.0 and down to
+14.0 ps, at 1.32 V from 12.8 to 11.6 and up to 13.7 ps. The 20 ps step showed the same shape.
+The phase of the swing moves with the supply, so six passes read a part of it as supply
+sensitivity. A conversion averages many passes, so the supply bench now measures its three
+held-code runs over passes 2 to 22, about one period of the swing. The cause of the swing is
+not found yet.

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 SAMPLES = 12
-FIGURES = ["resolution_untrimmed_ps", "resolution_ps", "trim_code"]
+FIGURES = ["untrimmed_interpolated_ps", "resolution_ps", "trim_code"]
 
 
 def main():
@@ -27,9 +27,9 @@ def main():
                 raise SystemExit(f"error: {log} gives {len(found)} values of {name}")
             values[name] = float(found[0])
         rows.append(values)
-    untrimmed = [row["resolution_untrimmed_ps"] for row in rows]
+    untrimmed = [row["untrimmed_interpolated_ps"] for row in rows]
     trimmed = [row["resolution_ps"] for row in rows]
-    print(f"{corner}: {SAMPLES} seeds, untrimmed at the default code: mean {statistics.mean(untrimmed):.2f} ps, "
+    print(f"{corner}: {SAMPLES} seeds, untrimmed at the default code, interpolated between codes 0 and 255: mean {statistics.mean(untrimmed):.2f} ps, "
           f"sigma {statistics.stdev(untrimmed):.2f} ps, {min(untrimmed):.2f} to {max(untrimmed):.2f} ps")
     print(f"{corner}: after each seed's own search: {min(trimmed):.2f} to {max(trimmed):.2f} ps, codes "
           f"{', '.join(str(int(row['trim_code'])) for row in rows)}")
