@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings nand-share clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share clean
 
 all: logic tables core layout extract
 
@@ -75,8 +75,8 @@ tables: build/tables/delay_tt_27.csv
 build/tables/delay_tt_27.csv: scripts/tables.py
 	$(PYTHON) scripts/tables.py build/tables
 
-# Block decks of the header and output latch at three corners
-BLOCK_BENCHES := header_tb output_latch_tb
+# Block decks of the header, output latch and pulse latch at three corners
+BLOCK_BENCHES := header_tb output_latch_tb pulse_latch_tb
 BLOCK_CORNERS := tt:tt:1.2:27 ss_cold:ss:1.08:-40 ff_hot:ff:1.32:85
 
 blocks:
@@ -110,6 +110,11 @@ seeds: extract
 # writes doc/crossings.rst
 crossings: extract
 	$(PYTHON) scripts/crossings.py
+
+# Trim step at each carry of the binary bits on the extracted core at ss, 1.08 V, 85 C, two runs
+# at a time, outside CI; writes doc/carry_steps.rst
+carry-steps: extract
+	$(PYTHON) scripts/carry_steps.py
 
 # Shrink of the extracted core at code 128 as designed and with both NANDs at beta 1, outside
 # CI; writes doc/nand_share.rst
