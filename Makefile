@@ -96,14 +96,14 @@ blocks:
 	  grep -E '^[a-z_]+ = |^Total analysis time' $$run/$$bench.log; \
 	done; done
 
-# Untrimmed spread of the 12 mismatch seeds of the drawn core at the slow and fast corners, from
-# which the trim range rows take their sigma; each seed runs the ring bench's own search. About
-# 30 CPU-minutes, outside CI.
+# Untrimmed spread of the 12 mismatch seeds of the drawn core at every corner, from which the
+# trim range rows take their sigma; each seed runs the ring bench's own search. About 40
+# CPU-minutes a corner, outside CI.
 seeds: extract
-	@set -e; for corner in ss_cold ff_hot; do \
+	@set -e; for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/core.toml ring --corner $$corner --samples 12 > build/seeds_$$corner.log 2>&1 \
 	    || { echo "seeds at $$corner failed, see build/seeds_$$corner.log"; exit 1; }; \
-	  $(PYTHON) scripts/seed_spread.py build/signoff/core.sim.ring/spec/ring $$corner; \
+	  $(PYTHON) scripts/seed_spread.py build/signoff/core.sim.ring/spec/ring $$corner | tee build/seeds_$$corner.txt; \
 	done
 
 # Each block's shortest bench at the crossings of process, supply and temperature, outside CI;

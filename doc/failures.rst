@@ -252,5 +252,12 @@ rises and falls by about 1.5 ps over some 18 passes: at 1.08 V from 15.8 to 17.0
 14.0 ps, at 1.32 V from 12.8 to 11.6 and up to 13.7 ps. The 20 ps step showed the same shape.
 The phase of the swing moves with the supply, so six passes read a part of it as supply
 sensitivity. A conversion averages many passes, so the supply bench now measures its three
-held-code runs over passes 2 to 22, about one period of the swing. The cause of the swing is
-not found yet.
+held-code runs over passes 2 to 22, about one period of the swing.
+
+The swing comes from the fold. Stage k stands beside stage 63-k, and the inner ring tracks of
+the two arcs ran side by side, so 20.6 fF coupled ring nodes of the two arcs, about 0.78 fF a
+pair. With those capacitors moved to ground in a copy of the extracted netlist, the shrink per
+pass stayed within 12.7 to 14.6 ps over 23 passes at tt and code 129, against 12.2 to 15.9 ps
+before. A grounded Metal2 shield now runs between the two arcs' tracks, which cuts the
+coupling to 9.3 fF, most of it 0.17 fF a pair between the Metal1 straps of neighbouring slots,
+and the swing to 13.3 to 15.1 ps.

@@ -43,8 +43,13 @@ WIDEST_N = max([INV_WN] + [nand_widths(beta)[0] for beta in NAND_BETA.values()])
 WIDEST_P = max([INV_WP] + [nand_widths(beta)[1] for beta in NAND_BETA.values()])
 VSS_RAIL = (0.0, 0.6)
 NMOS_TOP = snap(VSS_RAIL[1] + 0.6 + WIDEST_N)
-PMOS_BOTTOM = NMOS_TOP + 2.6
-RING_TRACKS = [NMOS_TOP + 0.75 + 0.5 * k for k in range(4)]
+PMOS_BOTTOM = NMOS_TOP + 3.1
+
+# Ring tracks, the first arc below a grounded shield and the second above it. The folded row
+# puts stage k beside stage 63-k, and without the shield their coupling made the shrink per
+# pass swing by 1.5 ps as the pulse narrowed.
+RING_TRACKS = [NMOS_TOP + 0.75, NMOS_TOP + 1.25, NMOS_TOP + 2.25, NMOS_TOP + 2.75]
+SHIELD_TRACK = NMOS_TOP + 1.75
 VDD_RAIL = (snap(PMOS_BOTTOM + WIDEST_P + 1.2), snap(PMOS_BOTTOM + WIDEST_P + 1.8))
 MAIN_NWELL = (PMOS_BOTTOM - 0.31, VDD_RAIL[1] + 0.3)
 TRACK_PITCH, TRACK_W, STRAP_W, VIA_W = 0.5, 0.24, 0.21, 0.19
@@ -497,6 +502,13 @@ def build(path):
             d.box(METAL[2], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
             d.via(1, x, y)
             d.via(2, x, y)
+
+    # Shield between the arcs on vss
+    xl, xr = straps["vss"]
+    d.box(METAL[2], xl - 0.2, SHIELD_TRACK - TRACK_W / 2, xr + 0.2, SHIELD_TRACK + TRACK_W / 2)
+    for x in (xl, xr):
+        d.box(METAL[2], x - 0.2, SHIELD_TRACK - 0.2, x + 0.2, SHIELD_TRACK + 0.2)
+        d.via(2, x, SHIELD_TRACK)
 
     # Block devices, tracks and straps
     for block in placed:

@@ -29,8 +29,9 @@ def main():
         rows.append(values)
     untrimmed = [row["untrimmed_interpolated_ps"] for row in rows]
     trimmed = [row["resolution_ps"] for row in rows]
-    print(f"{corner}: {SAMPLES} seeds, untrimmed at the default code, interpolated between codes 0 and 255: mean {statistics.mean(untrimmed):.2f} ps, "
-          f"sigma {statistics.stdev(untrimmed):.2f} ps, {min(untrimmed):.2f} to {max(untrimmed):.2f} ps")
+    print(f"{corner}: {SAMPLES} seeds, untrimmed at the default code (interpolated between codes 0 and 255): "
+          f"mean {statistics.mean(untrimmed):.2f} ps, sigma {statistics.stdev(untrimmed):.2f} ps, "
+          f"{min(untrimmed):.2f} to {max(untrimmed):.2f} ps")
     print(f"{corner}: after each seed's own search: {min(trimmed):.2f} to {max(trimmed):.2f} ps, codes "
           f"{', '.join(str(int(row['trim_code'])) for row in rows)}")
 
