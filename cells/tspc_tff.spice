@@ -5,8 +5,8 @@
 * clock inputs loaded it by their state and made the shrink fall 8% for wider pulses at ss_cold
 xp14 ck_n clk vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ as the level tap's input inverter
 xn14 ck_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ as the level tap's input
-xp15 ck ck_n vddv vddv sg13_lv_pmos w=1.0u l=0.13u $ drives the four clock gates
-xn15 ck ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xp15, for equal edges
+xp15 ck ck_n vddv vddv sg13_lv_pmos w=1.4u l=0.13u $ drives the four clock gates and their wiring
+xn15 ck ck_n vss vss sg13_lv_nmos w=0.7u l=0.13u $ as xp15, for equal edges
 
 * input stage, transparent while ck is low
 * The pull-down of y also needs z high. Once z has fallen on a rising edge, the new t can no
@@ -18,17 +18,17 @@ xn3 s t vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xn16
 
 * precharge stage, evaluates on ck high
 xp4 z ck vddv vddv sg13_lv_pmos w=0.3u l=0.13u $ slow enough that xn8 is off before z turns xn9 on
-xn5 z y w vss sg13_lv_nmos w=0.8u l=0.13u $ with xp7, toggles on a 200 ps pulse at ss_cold
-xn6 w ck vss vss sg13_lv_nmos w=0.8u l=0.13u $ as xn5
+xn5 z y w vss sg13_lv_nmos w=1.0u l=0.13u $ with xp7, for the drawn wiring on z and t
+xn6 w ck vss vss sg13_lv_nmos w=1.0u l=0.13u $ as xn5
 xp18 w rst_n z vddv sg13_lv_pmos w=0.15u l=0.13u $ minimum, ties w to z in reset
 
 * output stage on node t, the stored state
 * The clock device sits next to t, and both nodes below it are discharged while ck is low, so
 * the rising edge shares no charge onto t. Reset opens the stack in the middle and holds v high.
-xp7 t z vddv vddv sg13_lv_pmos w=1.0u l=0.13u $ raises t past the keeper within the pulse
-xn8 t ck v vss sg13_lv_nmos w=0.7u l=0.13u $ three in series, toggle on a 200 ps pulse at ss_cold
-xn10 v rst_n u vss sg13_lv_nmos w=0.7u l=0.13u $ as xn8
-xn9 u z vss vss sg13_lv_nmos w=0.7u l=0.13u $ as xn8
+xp7 t z vddv vddv sg13_lv_pmos w=1.5u l=0.13u $ raises t past the keeper within the pulse
+xn8 t ck v vss sg13_lv_nmos w=1.0u l=0.13u $ three in series, for the drawn wiring on t
+xn10 v rst_n u vss sg13_lv_nmos w=1.0u l=0.13u $ as xn8
+xn9 u z vss vss sg13_lv_nmos w=1.0u l=0.13u $ as xn8
 xp17 v rst_n vddv vddv sg13_lv_pmos w=0.15u l=0.13u $ minimum, holds v in reset
 xp11 t rst_n vddv vddv sg13_lv_pmos w=0.3u l=0.13u $ small, reset lasts two clocks
 

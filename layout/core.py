@@ -56,21 +56,27 @@ TRIM_UNITS = [(1, 0.15, 1), (3, 0.3, 1), (5, 0.6, 1), (13, 1.2, 1)] + [
 DRIVER_N, DRIVER_P, DRIVER_L, LOAD_L = 1.5, 3.0, 0.13, 0.34
 
 # TSPC toggle flip-flop as in the schematic: name, kind, drain, gate, source, width and an
-# optional length, TSPC_L when left out
+# optional length, TSPC_L when left out. The NMOS are drawn in a row below the tracks and the
+# PMOS in a row above, each in the order of the table, so that most nets stay in a few columns.
 TSPC = [
-    ("n14", "n", "ck_n", "clk", "vss", 0.3), ("n15", "n", "ck", "ck_n", "vss", 0.5),
-    ("n16", "n", "y", "z", "s", 0.3), ("n3", "n", "s", "t", "vss", 0.3),
-    ("n5", "n", "z", "y", "w", 0.8), ("n6", "n", "w", "ck", "vss", 0.8),
-    ("n8", "n", "t", "ck", "v", 0.7), ("n10", "n", "v", "rst_n", "u", 0.7),
-    ("n9", "n", "u", "z", "vss", 0.7), ("n19", "n", "t", "q", "vss", 0.15, 1.0),
-    ("n12", "n", "q", "t", "vss", 0.3), ("n13", "n", "qb", "q", "vss", 0.3),
-    ("p14", "p", "ck_n", "clk", "vddv", 0.6), ("p15", "p", "ck", "ck_n", "vddv", 1.0),
-    ("p1", "p", "x", "t", "vddv", 0.5), ("p2", "p", "y", "ck", "x", 0.5),
-    ("p4", "p", "z", "ck", "vddv", 0.3), ("p18", "p", "w", "rst_n", "z", 0.15),
-    ("p7", "p", "t", "z", "vddv", 1.0), ("p17", "p", "v", "rst_n", "vddv", 0.15),
-    ("p11", "p", "t", "rst_n", "vddv", 0.3), ("p19", "p", "t", "q", "vddv", 0.15, 1.0),
-    ("p12", "p", "q", "t", "vddv", 0.6), ("p13", "p", "qb", "q", "vddv", 0.6),
+    ("n14", "n", "ck_n", "clk", "vss", 0.3), ("p14", "p", "ck_n", "clk", "vddv", 0.6),
+    ("n15", "n", "ck", "ck_n", "vss", 0.7), ("p15", "p", "ck", "ck_n", "vddv", 1.4),
+    ("n6", "n", "w", "ck", "vss", 1.0), ("p4", "p", "z", "ck", "vddv", 0.3),
+    ("n5", "n", "z", "y", "w", 1.0), ("p18", "p", "w", "rst_n", "z", 0.15),
+    ("n16", "n", "y", "z", "s", 0.3), ("p2", "p", "y", "ck", "x", 0.5),
+    ("n3", "n", "s", "t", "vss", 0.3), ("p1", "p", "x", "t", "vddv", 0.5),
+    ("n8", "n", "t", "ck", "v", 1.0), ("p7", "p", "t", "z", "vddv", 1.5),
+    ("n10", "n", "v", "rst_n", "u", 1.0), ("p17", "p", "v", "rst_n", "vddv", 0.15),
+    ("n9", "n", "u", "z", "vss", 1.0), ("p11", "p", "t", "rst_n", "vddv", 0.3),
+    ("n19", "n", "t", "q", "vss", 0.15, 1.0), ("p19", "p", "t", "q", "vddv", 0.15, 1.0),
+    ("n12", "n", "q", "t", "vss", 0.3), ("p12", "p", "q", "t", "vddv", 0.6),
+    ("n13", "n", "qb", "q", "vss", 0.3), ("p13", "p", "qb", "q", "vddv", 0.6),
 ]
+
+# Track order from the lower row up, and the offset of the PMOS row. The order keeps t, y, z and
+# ck apart and lets every strap of one row pass the tracks that the other row's straps end on.
+TSPC_TRACKS = ["s", "w", "y", "v", "qb", "ck", "u", "q", "t", "ck_n", "clk", "z", "rst_n", "x"]
+TSPC_SHIFT = 0.85
 TSPC_L = 0.13
 
 # Level tap on n42, low at rest, and its dummy on n41
@@ -237,37 +243,60 @@ def draw_nand(d, x, beta):
     d.box(METAL[1], x + 0.625, NMOS_TOP + 0.20, x + 0.835, p_top - 0.02)
 
 
-# Blocks in the bands: devices in one row, a channel of tracks above
+# Blocks in the bands: devices in one row, a channel of tracks above, and optionally a second
+# row drawn upside down above the channel
 
 class Block:
-    def __init__(self, name, devices, drops, stacks):
+    def __init__(self, name, devices, drops, stacks, upper=(), tracks=None, upper_shift=0.0, ties=None):
         self.name = name
+        self.ties = ties or {}
         self.devices = devices
+        self.upper_devices = list(upper)
         self.drops = drops
         self.stacks = stacks
-        self.place_devices()
+        self.upper_shift = upper_shift
+        self.place_devices(tracks)
 
-    def place_devices(self):
+    def place_devices(self, tracks):
         """Devices left to right, the PMOS in one well with its tie"""
-        self.items = []
-        x = 1.0
-        for index, device in enumerate(self.devices):
-            if device[1] == "ntap" and index:
-                x += 0.9
-            width = self.device_width(device)
-            self.items.append((x, device))
-            x += width + 0.6
-        self.width = x + 0.4
+        self.items = self.place_row(self.devices, 1.0)
+        self.upper_items = self.place_row(self.upper_devices, 1.0 + self.upper_shift)
+        ends = [x + self.device_width(device) for x, device in self.items + self.upper_items]
+        self.width = max(ends) + 1.0
         self.nets = []
-        for _, device in self.items:
+        for _, device in self.items + self.upper_items:
             for net in device[2:5]:
                 if net and net not in ("vss", "vddv") and net not in self.nets:
                     self.nets.append(net)
         for net in list(self.drops) + list(self.stacks):
             if net not in self.nets:
                 self.nets.append(net)
-        fingers = [self.finger(device) for device in self.devices if device[1] in "np"]
-        self.height = max(max(f, 0.3) for f in fingers)
+        if tracks is not None:
+            if sorted(tracks) != sorted(self.nets):
+                sys.exit(f"layout: tracks of {self.name} do not match its nets")
+            self.nets = list(tracks)
+        self.height = self.row_height(self.devices)
+        self.upper_height = self.row_height(self.upper_devices) if self.upper_devices else 0.0
+
+        # The upper row reaches vddv through a rail of its own, joined to the track past the end,
+        # and a net tied to a supply drops to it one column further
+        self.rail_x = max(ends) + 0.4
+        self.tie_x = self.rail_x + 0.45
+        if self.upper_items:
+            self.width = self.tie_x + 0.6
+
+    def place_row(self, devices, x):
+        items = []
+        for index, device in enumerate(devices):
+            if device[1] == "ntap" and index:
+                x += 0.9
+            items.append((x, device))
+            x += self.device_width(device) + 0.6
+        return items
+
+    def row_height(self, devices):
+        fingers = [self.finger(device) for device in devices if device[1] in "np"]
+        return max(max(f, 0.3) for f in fingers)
 
     @staticmethod
     def finger(device):
@@ -283,10 +312,10 @@ class Block:
         fingers = device[7]
         return 0.3 * (fingers + 1) + fingers * (2 * self.gap(device) + device[6])
 
-    def pins(self, x0, y0):
+    def pins(self, x0, y0, items=None):
         """Terminal straps: (net, x, strap bottom) in band coordinates"""
         result = []
-        for x, device in self.items:
+        for x, device in self.items if items is None else items:
             x += x0
             kind = device[1]
             if kind in ("ptap", "ntap"):
@@ -302,9 +331,10 @@ class Block:
             result.append((gate, x - 0.27, bar + 0.02))
         return result
 
-    def draw_devices(self, d, x0, y0):
-        pmos = [(x, device) for x, device in self.items if device[1] == "p"]
-        for x, device in self.items:
+    def draw_devices(self, d, x0, y0, items=None):
+        items = self.items if items is None else items
+        pmos = [(x, device) for x, device in items if device[1] == "p"]
+        for x, device in items:
             x += x0
             kind = device[1]
             if kind in ("ptap", "ntap"):
@@ -332,7 +362,7 @@ class Block:
 
         # Well and implant of the PMOS group with its tie
         if pmos:
-            tie = [x for x, device in self.items if device[1] == "ntap"][0] + x0
+            tie = [x for x, device in items if device[1] == "ntap"][0] + x0
             first = pmos[0][0] + x0
             last = pmos[-1][0] + x0 + self.device_width(pmos[-1][1])
             top = max(self.finger(device) for _, device in pmos)
@@ -381,18 +411,11 @@ def level_block():
     return Block("level", devices, {prefix + "a": node for node, prefix in taps}, {"y": "ring_level"})
 
 
-def tspc_block(name, tap, reset, outputs):
-    devices = [("tap", "ptap", None, None, None, 0, 0, 0)]
-
-    # Take the NMOS first, so the PMOS share one well whatever the order of the table
-    table = sorted(TSPC, key=lambda entry: entry[1] == "p")
-    for device, kind, drain, gate, source, width, *length in table:
-        if kind == "p" and devices[-1][1] != "p":
-            devices.append(("well", "ntap", None, None, None, 0, 0, 0))
-        rename = {"rst_n": reset}
-        devices.append((device, kind, rename.get(drain, drain), rename.get(gate, gate),
-                        rename.get(source, source), width, length[0] if length else TSPC_L, 1))
-    return Block(name, devices, {"clk": tap}, outputs)
+def tspc_block(name, tap, outputs, ties=None):
+    rows = {"n": [("tap", "ptap", None, None, None, 0, 0, 0)], "p": [("well", "ntap", None, None, None, 0, 0, 0)]}
+    for device, kind, drain, gate, source, width, *length in TSPC:
+        rows[kind].append((device, kind, drain, gate, source, width, length[0] if length else TSPC_L, 1))
+    return Block(name, rows["n"], {"clk": tap}, outputs, rows["p"], TSPC_TRACKS, TSPC_SHIFT, ties)
 
 
 def build(path):
@@ -435,8 +458,8 @@ def build(path):
     # because first-fit packing with them last needs a third band above the row.
     blocks = [level_block()]
     blocks += [trim_block(i, *unit) for i, unit in enumerate(TRIM_UNITS)]
-    blocks.append(tspc_block("tspc", 8, "rst_n", {"rst_n": "fired", "q": "bit0", "qb": "bit0_n"}))
-    blocks.append(tspc_block("tspc_dummy", 9, "vss", {}))
+    blocks.append(tspc_block("tspc", 8, {"rst_n": "fired", "q": "bit0", "qb": "bit0_n"}))
+    blocks.append(tspc_block("tspc_dummy", 9, {}, {"rst_n": "vss"}))
 
     # Bands: below the row for nodes of the first arc, above for the second
     drop_x = {stage: wires[stage][2] for stage in wires}
@@ -467,9 +490,20 @@ def build(path):
             tracks = 2 + max(len(b.nets) for b in lane)
             first_track = height + 1.4
             total = first_track + tracks * TRACK_PITCH + 0.2
+
+            # An upper row sits as far above its top track as a lower row sits below the first
+            for block in lane:
+                if block.upper_items:
+                    top_track = first_track + (len(block.nets) + 1) * TRACK_PITCH
+                    total = max(total, top_track + block.upper_height + 1.4)
             base = y - total if side == "below" else y
             for block in lane:
                 block.y0, block.first_track = base, base + first_track
+                if block.upper_items:
+                    if side != "below":
+                        sys.exit(f"layout: {block.name} has two rows and must sit below the row")
+                    top_track = block.first_track + (len(block.nets) + 1) * TRACK_PITCH
+                    block.upper_mirror = (top_track + base + block.upper_height + 1.4) / 2
 
                 # Mirror the bands above the row, so that every block keeps its tracks next to the
                 # row. A ring node's drop and gate strap then shorten together as its track moves
@@ -502,6 +536,9 @@ def build(path):
     for block in placed:
         d.mirror = block.mirror
         block.draw_devices(d, block.x0, block.y0 + 0.5)
+        if block.upper_items:
+            d.mirror = block.upper_mirror
+            block.draw_devices(d, block.x0, block.y0 + 0.5, block.upper_items)
         d.mirror = None
     all_drops = []
     for block in placed:
@@ -523,6 +560,8 @@ def build(path):
             for x in straps[net]:
                 d.via(2, x, y)
         d.mirror = None
+        if block.upper_items:
+            pins = pins + draw_upper_straps(d, block, pins, track_y)
 
         # Tracks in drawn coordinates from here on
         if block.mirror is not None:
@@ -531,6 +570,8 @@ def build(path):
         spans = {net: [x for n, x, _ in pins if n == net] for net in block.nets}
         for net, node in block.drops.items():
             spans[net].append(drop_x[node])
+        for net, supply in block.ties.items():
+            spans[net].append(block.x0 + block.tie_x)
         block.spans = spans
 
     # Drops from ring wires to the blocks on M3
@@ -588,6 +629,51 @@ def build(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     print(f"layout: wrote {path}")
+
+
+def draw_upper_straps(d, block, lower, track_y):
+    """Straps of the upper row down to the tracks, its vddv on a rail joined past the end"""
+    upper = block.pins(block.x0, block.y0 + 0.5, block.upper_items)
+
+    # Stop on a strap of either row that would cross one of the other on its way to a track
+    for net, x, _ in lower:
+        for other, other_x, _ in upper:
+            if net in ("vss", other) or other == "vddv" or abs(x - other_x) >= STRAP_W + 0.18:
+                continue
+            if track_y[net] >= track_y[other]:
+                sys.exit(f"layout: {block.name} straps of {net} and {other} cross at {x:.2f}")
+
+    d.mirror = block.upper_mirror
+    rail_bottom, rail_top = block.y0 + 0.05, block.y0 + 0.3
+    contact_top = block.y0 + 0.5 + block.upper_height - 0.02
+    for net, x, bottom in upper:
+        if net == "vddv":
+            d.box(METAL[1], x - STRAP_W / 2, rail_bottom, x + STRAP_W / 2, contact_top)
+            continue
+        y = 2 * block.upper_mirror - track_y[net]
+        d.box(METAL[1], x - STRAP_W / 2, bottom, x + STRAP_W / 2, y + 0.155)
+
+        # Join a strap that meets one of the same net from below, as two vias would be too close
+        near = [other_x for other, other_x, _ in lower if other == net and abs(other_x - x) < VIA_W + 0.22]
+        if near:
+            d.box(METAL[1], min(x, near[0]) - STRAP_W / 2, y - 0.155, max(x, near[0]) + STRAP_W / 2, y + 0.155)
+        else:
+            d.via(1, x, y)
+    rail = [x for net, x, _ in upper if net == "vddv"]
+    y = 2 * block.upper_mirror - track_y["vddv"]
+    d.box(METAL[1], min(rail) - STRAP_W / 2, rail_bottom, block.x0 + block.rail_x + STRAP_W / 2, rail_top)
+    d.box(METAL[1], block.x0 + block.rail_x - STRAP_W / 2, rail_bottom, block.x0 + block.rail_x + STRAP_W / 2,
+          y + 0.155)
+    d.via(1, block.x0 + block.rail_x, y)
+    d.mirror = None
+
+    # Tie nets to their supplies
+    for net, supply in block.ties.items():
+        x = block.x0 + block.tie_x
+        d.box(METAL[1], x - STRAP_W / 2, track_y[supply] - 0.155, x + STRAP_W / 2, track_y[net] + 0.155)
+        d.via(1, x, track_y[supply])
+        d.via(1, x, track_y[net])
+    return [(net, x, bottom) for net, x, bottom in upper if net != "vddv"]
 
 
 def free_column(d, x_low, x_high, y):
