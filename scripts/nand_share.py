@@ -126,6 +126,7 @@ def main():
                             text=True).stdout.strip() or "unknown"
     share = 100 * (r_designed - r_flat) / r_designed
     print(f"nand_share: {r_designed:.2f} ps as designed, {r_flat:.2f} ps with both NANDs at beta 1")
+    designed_label = f"As designed, NAND A beta {betas['xa']:g}, NAND B beta {betas['xb']:g}"
     report.write_text(f"""NAND share of the shrink
 ========================
 
@@ -138,8 +139,8 @@ are scaled back to the width of their neighbours (beta 1), with their wiring unc
 ===========================================  ==========  =======
 Core                                         r (ps)      CPU (s)
 ===========================================  ==========  =======
-As designed, NAND A beta {betas['xa']:<5g} NAND B beta {betas['xb']:<5g}  {r_designed:<10.2f}  {cpu_designed:.0f}
-Both NANDs at beta 1                         {r_flat:<10.2f}  {cpu_flat:.0f}
+{designed_label:<43}  {r_designed:<10.2f}  {cpu_designed:.0f}
+{'Both NANDs at beta 1':<43}  {r_flat:<10.2f}  {cpu_flat:.0f}
 ===========================================  ==========  =======
 
 The NANDs' width ratio carries {share:.0f}% of the shrink at the middle code on the nominal die.
