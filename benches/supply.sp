@@ -3,6 +3,10 @@
 .include $ROOT/cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* The TSPC's keeper and the ring's two static states left the operating point without a
+* solution at tt, 85 C, so every node gets a 1e14 ohm shunt, which source stepping needs.
+.option rshunt=1e14
+
 * supplies
 .param vsup={vdd}
 .param code=0
