@@ -4,8 +4,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The TSPC's keeper and the ring's two static states left the operating point without a
-* solution at tt, 85 C, so every node gets a 1e14 ohm shunt, which source stepping needs.
-.option rshunt=1e14
+* solution at tt, 85 C and on a seed at ss_cold, so every node gets a 1e12 ohm shunt, which
+* draws 1 pA a volt against nanoamperes of device leakage.
+.option rshunt=1e12
 
 * supplies
 .param vsup={vdd}

@@ -7,12 +7,15 @@ devices, running from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C, with a
 enable and a defined wake-up.
 
 A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of 62
-inverters and two NANDs. Loads that act on one edge more than the other make the pulse lose
-a width on every pass without any bias voltage: four fixed units set about 11 ps at tt, and
-19 switched units, set by the host's `trim[7:0]`, bring that width to about 14 ps on each
-die. A TSPC toggle flip-flop on a ring tap, behind a clock buffer of two inverters, counts
-the passes until the pulse vanishes, and a 9-bit counter on the kit's standard cells holds
-the upper bits. The interval is Tin = r·code + To, where you solve the resolution r and the
+inverters and two NANDs. The width ratio of the two NANDs to their neighbours sets the shrink
+without any bias voltage. NAND A is 3.3 times as wide as its neighbours and shrinks the pulse
+on every pass. NAND B, which sees the pulse with the other polarity, is 2.0 times as wide and
+stretches it by less, and its stretch falls with the supply faster than A's shrink, so the sum
+tracks the supply less than either. Together they give about 14 ps at the middle trim code on
+the nominal die. Nineteen switched units, set by the host's `trim[7:0]`, move that shrink up or
+down on each die to cancel process and mismatch. A TSPC toggle flip-flop on a ring tap, behind
+a clock buffer of two inverters, counts the passes until the pulse vanishes, and a 9-bit
+counter on the kit's standard cells holds the upper bits. The interval is Tin = r·code + To, where you solve the resolution r and the
 offset To from the codes of two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with
 `malrit/calibration.py`.
 
@@ -73,7 +76,7 @@ sign-off runs.
 | ready | out | high while the macro is armed and accepts a start |
 | valid | out | high from the end of a conversion until the next start is seen |
 | code[9:0] | out | pass count, held by the output latch while valid is high |
-| over | out | the count saturated or the stop never came |
+| over | out | the count saturated, the stop never came, or the ring was not at rest when the count stopped |
 
 Every output is clamped low on VDD while `en` is low. Keep driving `trim` in power-down, as
 a host register does, so that no input floats.
@@ -82,7 +85,10 @@ A conversion runs as follows. The control loads `trim` while it is held off, cle
 for two more clocks and raises `ready`, about 30 ns after `en` at the slow corner (wake
 bench). A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
 ends the pulse. The control sees `fired` through a 2-stage synchroniser and samples counter
-bit 1 until five samples in a row agree. The output latch is then transparent for one clock,
+bit 1 until five samples in a row agree. It also samples `ring_level`, the buffered level of
+ring node n42, and sets `over` when the ring stands in its other static state, which a stop
+after the pulse has filled the loop, or a die whose pulse stretches, leaves behind. The output
+latch is then transparent for one clock,
 `valid` rises as it closes, and one clock later the ring is cleared for three clocks. The
 trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
 clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
@@ -93,7 +99,7 @@ The shrink is trimmed on each die. Nineteen trim units, spread over pairs of nei
 nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
 the loop delay stays the same at every code. The control decodes `trim` into the units, binary
 in bits 0 to 3 and a thermometer of 15 equal units in bits 4 to 7, and a higher code gives more
-shrink. The default code 132 gives about 14 ps at tt on the nominal die. You find a
+shrink. The default code 128 gives about 14 ps at tt on the nominal die. You find a
 die's code with `search_trim` in `malrit/calibration.py`, which converts both references at 9
 trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
 no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
@@ -144,10 +150,11 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 | Bench | Circuit | Figures | Corners |
 |---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, resolution_untrimmed_ps, loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt |
-| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt |
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt |
 | held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt |
-| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1 and 1.2 ns in another, 2 ns at ff, an odd-count input only if no conversion ends odd | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb | every corner |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1, 1.2 (2 at ff) and 0.6 ns in another, each one clock after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner |
+| late | whole macro at code 200, stops 8 and 20 ns after the start and a plain 0.6 ns conversion, chained | over_errors | every corner |
 | sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt |
 | rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold |
 | power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt |
@@ -157,8 +164,8 @@ and the clock through 50 ohm with 50 ps edges and load each block with its next 
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
-co-simulated, with a kit `sg13g2_buf_1` at each of the ten boundary nets that time the
-analog blocks (clk, rail_good, fired, stopped, bit0_n in, arm, ready, valid, latch_en,
+co-simulated, with a kit `sg13g2_buf_1` at each of the eleven boundary nets that time the
+analog blocks (clk, rail_good, fired, stopped, bit0_n, ring_level in, arm, ready, valid, latch_en,
 over_d out) and every bridge delay set to 20 ps. The trim pins, static while the ring runs,
 reach the bridge directly with 2 fF for the trim latch's inputs. The upper code bits, which
 feed only the output latch's transmission gates, and the 19 selects, which drive only the
@@ -166,7 +173,7 @@ gates of the trim units' local drivers, each come from a source that follows the
 behind 1.5 kohm (a buf_1 gives 1.0 kohm pulling low and 1.8 kohm pulling high at tt). The
 wake and leak benches and the logic run of power use the kit's transistor netlists of the
 standard cells. The power figure adds the logic run's supply current to the macro run's, so
-the ten boundary buffers of the macro run are counted as well. Every bench
+the eleven boundary buffers of the macro run are counted as well. Every bench
 simulates the drawn core's extracted netlist, with the fingers of each device merged
 (`make extract`). doc/bench_costs.rst gives what each bench costs and how its cost was cut.
 
@@ -177,16 +184,19 @@ geometry, and `make layout` writes it to `build/layout/core.gds`. The 64 stages 
 row in folded order (slot 2k holds stage k and slot 2k+1 holds stage 63-k), all in the same
 orientation at a pitch of 2.2 um, with a dummy stage at each end. Every ring node is one
 Metal2 wire of 5.78 um on one of four tracks between the NMOS and PMOS rows, so the loop
-closes at the row ends without a return wire. The first arc takes the two lower tracks with
-its odd nodes on the inner one, and the second arc the two upper tracks with its even nodes
-on the inner one, because the inner tracks couple to each other and both nodes of a trim unit
-must carry the same wiring. NAND A stands in slot 0 and NAND B in slot 62,
-between their ring neighbours. The trim units and the TSPC pair sit in bands above and below
-the row, each placed under the ring nodes it loads and joined to them by a Metal3 drop. The
-bands above the row are drawn mirrored, so their tracks lie next to the row as they do below it. The
-TSPC taps n8 and its dummy, held in reset, taps n9. The trim selects, `pulse_n`, `clear_n`,
-`fired`, `bit0` and `bit0_n` leave the core on Metal4 at its bottom edge, and `vddv` and `vss`
-are Metal3 straps at both sides.
+closes at the row ends without a return wire. The first arc takes the two lower tracks and the
+second arc the two upper tracks, with a grounded Metal2 shield between them, because the fold
+puts stage k beside stage 63-k and their coupling made the shrink per pass swing as the pulse
+narrowed. NAND A stands in slot 0 and NAND B in slot 62, between their ring neighbours, and
+the row is as tall as NAND A needs. The trim units, the TSPC pair and the level-tap pair sit in
+bands above and below the row, each placed under the ring nodes it loads and joined to them by
+a Metal3 drop. The bands above the row are drawn mirrored, so their tracks lie next to the row
+as they do below it. The TSPC taps n8 and its dummy, held in reset, taps n9; both are drawn in
+two rows of devices with short tracks, because long parallel tracks coupled the stage's
+floating nodes and made it drop passes. The level tap on n42 drives `ring_level`, and its
+dummy loads n41. The trim selects, `pulse_n`, `clear_n`, `fired`, `bit0`, `bit0_n` and
+`ring_level` leave the core on Metal4 at its bottom edge, and `vddv` and `vss` are Metal3 straps
+at both sides.
 
 You size a trim unit's drivers with `DRIVER_N` and `DRIVER_P`, and the script places the
 bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout
