@@ -141,8 +141,10 @@ def convert(process, vdd, jobs):
         passes += pass_counts(case, text, vdd)
     repeated = codes.pop()
     for value, t, count in zip(codes, intervals(process), passes):
-        print(f"code_t{round(t * 1e12)}ps = {value}, {count} rises at the buffered tap")
-    print(f"code_t{round(REPEAT * 1e12)}ps_chained = {repeated}, {passes[-1]} rises at the buffered tap")
+        print(f"code_t{round(t * 1e12)}ps = {value}")
+        print(f"rises_t{round(t * 1e12)}ps = {count}")
+    print(f"code_t{round(REPEAT * 1e12)}ps_chained = {repeated}")
+    print(f"rises_t{round(REPEAT * 1e12)}ps_chained = {passes[-1]}")
 
     # the code counts every pass but the last, which dies in the ring or at the TSPC
     for value, count in zip(codes + [repeated], passes):
