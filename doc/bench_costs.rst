@@ -195,3 +195,51 @@ power       tt       22.1     23.9
 sequence    tt       10.3     10.4
 held        tt       1.67     1.7
 ==========  =======  =======  =======
+
+Transient step
+--------------
+
+The whole-macro decks bound the step at 20 ps (``tran 20p T 0 20p``). On an earlier drawn core a
+chain of two 0.6 ns conversions at ss_cold read 41 and 37 at this step and 41 and 39 at 5 ps.
+Half of that difference came from the first counter stage, which has since been replaced, so the
+step was compared with 5 ps again on the current core.
+
+Each run below is one deck written by ``chain`` and ``deck`` in ``benches/macro.py``, with the
+pass counter of the buffered tap as the convert bench uses it. In the 0.6 ns chain the first
+conversion starts one clock after the first ``ready`` and the second one clock after the next.
+The tt run converts 0.9 ns once, one clock after the first ``ready``. Each deck runs at the code
+of the bench's own trim search on the core (120 at ss_cold, 123 at ff_hot, 128 at tt). The 5 ps
+decks differ from the 20 ps decks only in their ``tran`` line (``tran 5p T 0 5p``).
+
+=======  =======  =====  ======  =========  ======  ==========
+Corner   Input    Step   Codes   Tap rises  CPU-s   Timepoints
+=======  =======  =====  ======  =========  ======  ==========
+ss_cold  0.6 ns   20 ps  9 9     9 9        265     13016
+         chained
+ss_cold  0.6 ns   5 ps   9 9     10 10      790     48170
+         chained
+ff_hot   0.6 ns   20 ps  22 22   22 22      451     23292
+         chained
+ff_hot   0.6 ns   5 ps   22 22   22 22      944     59679
+         chained
+tt       0.9 ns   20 ps  39      39         388     16910
+tt       0.9 ns   5 ps   39      39         686     49392
+=======  =======  =====  ======  =========  ======  ==========
+
+The 20 ps step gives exactly the codes of the 5 ps step at both corners, first and chained, and
+at tt, so the decks keep it and no other step control was tried. A 5 ps step costs 1.8 to 3.0
+times the CPU. At ss_cold the 5 ps runs count one more rise at the buffered tap than the 20 ps
+runs, 10 against 9, with the same code. The last pass of a conversion is never counted, and
+it reached the tap at 5 ps but died in the ring at 20 ps, so ``pass_count_error`` is 1 or 0 and
+stays within its row either way.
+
+Note that the current core converts 0.6 ns into 9 codes at ss_cold, against 41 on the core where
+the step lost 2 codes, so a chain of 0.6 ns accumulates far fewer passes in which the step can
+err. A chain of longer inputs (1.2 ns gives 47 codes at ss_cold) was not compared. For
+reference, the convert bench at ss_cold took 23.8 CPU-minutes at the 20 ps step (106 CPU-s for
+the trim search, 469 and 852 CPU-s for its two chains).
+
+The decks were written at commit a7e7b4f from the extracted core of ``make extract`` and run by
+hand with the kit's ``.spiceinit`` beside each deck, one ngspice thread a run and at most two
+runs at once. The CPU times are rusage on a machine shared with up to ten other ngspice runs,
+so they can differ by more than the 5% seen on a quieter machine.
