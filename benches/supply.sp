@@ -4,9 +4,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The TSPC's keeper and the ring's two static states left the operating point without a
-* solution at tt, 85 C and on a seed at ss_cold, so every node gets a 1e12 ohm shunt, which
-* draws 1 pA a volt against nanoamperes of device leakage.
-.option rshunt=1e12
+* solution at tt, 85 C and at ss_cold, so every node gets a 1e13 ohm shunt, which
+* draws 0.1 pA a volt against nanoamperes of device leakage.
+.option rshunt=1e13
 
 * supplies
 .param vsup={vdd}
