@@ -269,8 +269,11 @@ Review of the drawn core
      - The 20 ps step lost 2 codes in a chained conversion at ss_cold, and it had been
        checked against a 5 ps step at tt only.
      - medium
-     - *pending*
-     - *pending*
+     - No change was needed on the redrawn core. Chains of two 0.6 ns conversions read the same
+       codes at the 20 ps step as at a 5 ps step at ss_cold (9, 9) and ff_hot (22, 22), and a
+       0.9 ns conversion at tt read 39 at both, at 1.8 to 3 times the CPU for 5 ps.
+     - The comparison in doc/bench_costs.rst. A longer chain at ss_cold, nearer the 41
+       codes of the failing case, was not run.
    * - E2
      - A stop after the pulse had filled the loop but before DONE left the ring in its other
        static state with ``stopped`` high, and the code read about 1 with ``over`` low.

@@ -261,3 +261,44 @@ pass stayed within 12.7 to 14.6 ps over 23 passes at tt and code 129, against 12
 before. A grounded Metal2 shield now runs between the two arcs' tracks, which cuts the
 coupling to 9.3 fF, most of it 0.17 fF a pair between the Metal1 straps of neighbouring slots,
 and the swing to 13.3 to 15.1 ps.
+
+First counter stage that dropped passes
+---------------------------------------
+
+At ss_cold a 0.6 ns conversion read 41 as the first after enable and 37 in a chain, and the
+TSPC toggled 37 times on 40 passes. Its output stack had the clocked device above two floating
+nodes, whose charge depended on the last conversion and was shared onto the stored node at the
+clock edge. The benches had started every first conversion 80 ns after enable, because a start
+at 40 ns read one code more, so no row saw it. The new stage puts the clocked device next to
+the stored node, discharges the nodes below it while the clock is low, ties every internal node
+in reset and holds the stored node with a weak keeper. On the schematic it toggled once on every
+pass from any start charge at every corner.
+
+Drawn, it did not: at ss_cold a 0.6 ns pulse gave 27 rises at the tap and 19 toggles. The
+block drew every net of the stage on parallel Metal2 tracks 0.5 um apart, so the stored node
+coupled to the precharged node by 4 fF and the buffered clock to the input stage by 3.7 fF,
+and the wiring slowed the clock buffer until a 300 ps tap pulse reached the stage as a runt.
+The stage is now drawn in two rows with short tracks, in an order that keeps the stored node
+away from y and z, and its clock buffer and stack are wider. Core decks of the extracted core
+count every full pass at ss_cold, tt and ff_hot from either start charge, and the last, dying
+pass (236 ps at ss_cold, 145 ps at tt) is sometimes not counted. The convert bench counts the
+rises of the buffered clock beside every code, and the chains now start one clock after
+``ready``.
+
+Level tap on the node of the wrong polarity
+-------------------------------------------
+
+The first ring-level tap took its input from n41, which is high at rest, because the core's
+instance line named the ring's ports n41 and n42 in the wrong order. The late-stop bench read
+``over`` inverted on all three conversions, and the layout, drawn to the schematic, put the tap
+on n41 too. The core now taps n42, which is low at rest, with the dummy on n41.
+
+Operating point of the ring decks with the new stage
+----------------------------------------------------
+
+With the new stage's keeper, the ring bench's operating point failed at tt, 85 C, and on one
+seed at ss_cold: gmin and source stepping failed, and the transient start stopped with a time
+step too small at ``clear_n``, ``fired`` or ``bit0``. A node shunt of 1e14 ohm solved the first
+and not the second, 1e12 ohm the second and not the nominal ss_cold at 85 C, and 1e13 ohm both.
+Starting from zero with ``uic`` and a longer clear gave a ring with more than one edge and a
+wrong shrink. The ring and supply decks carry the 1e13 ohm shunt.
