@@ -177,6 +177,16 @@ the eleven boundary buffers of the macro run are counted as well. Every bench
 simulates the drawn core's extracted netlist, with the fingers of each device merged
 (`make extract`). doc/bench_costs.rst gives what each bench costs and how its cost was cut.
 
+Records that CI cannot afford are make targets, each of which writes its results with the
+commit that made them:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make seeds` | the ring bench on 12 mismatch seeds at tt, ss_cold and ff_hot, each with its own search | build/seeds_CORNER.txt, the sigma of the trim range rows |
+| `make crossings` | each block's shortest bench at ss 1.08 V -40 C, ff 1.08 V 85 C and ss 1.32 V -40 C | doc/crossings.rst |
+| `make carry-steps` | r at both codes of every carry of the binary trim bits at ss, 1.08 V, 85 C | doc/carry_steps.rst |
+| `make nand-share` | r at code 128 at tt, as designed and with both NANDs at beta 1 | doc/nand_share.rst |
+
 ## Core layout
 
 The ring core is drawn by `layout/core.py` in gdstk, with every transistor drawn as plain
