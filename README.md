@@ -223,20 +223,20 @@ count. The core's run in the CI run of commit 8fbbdf7 ended `SIGNOFF PASS`:
 | Loop delay at code 0 and 255 (ns) | 3.75, 3.83 / 4.33, 4.43 | 5.58, 5.70 / 6.21, 6.35 | 2.75, 2.83 / 3.27, 3.36 |
 
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
-times the shrink of one at 0.15 um while the loop load grows mostly with the width. The four
-fixed units pair a load that forms a channel with one whose channel never forms, so that the
-overlap capacitance of the two cancels; a single load moved the middle of the range five times
-as much over the supply. Before the search, twelve mismatch seeds of this core spread at most
-13.25, 22.5 and 8.65 ps (sigma) at tt, ss_cold and ff_hot over both temperature ends, in ring
-decks of the core alone at code 132 before the TSPC's clock buffer (`make seeds` repeats the slow and fast corners with the
-ring bench), and the range covers at least 4.8 sigma of them at every corner and end. The CI
-run's 12 seeds at tt, with the buffer, spread 13.86 ps at code 131.
+times the shrink of one at 0.15 um while the loop load grows mostly with the width. The core
+has no fixed load. On the nominal die at code 128 and tt the drawn core shrinks the pulse by
+14.33 ps, and a copy of its extracted netlist with both NANDs scaled back to their neighbours'
+width by 4.52 ps, so the NANDs' width ratio carries 68% of it (`make nand-share`,
+doc/nand_share.rst). The rest comes from wiring that differs between neighbouring nodes, the
+largest part at the TSPC's tap and its dummy (7.35 and 9.66 fF). Before the search, twelve
+mismatch seeds of the redrawn core spread 18.01 ps (sigma) at tt and 27 C, r at code 128
+interpolated between codes 0 and 255 (`make seeds`), and each seed's own search brought it to
+13.96 to 16.49 ps. The seeds at ss_cold and ff_hot were not run again on this core.
 
-The core measures 150.9 by 71.5 um (10789 um2). Before the TSPC's clock buffer added a band, it
-measured 150.9 by 62.4 um and carried 935 fF of extracted wiring. A ring
-node without a unit carries 3.2 to 4.4 fF, a node with a trim unit 6.0 to 7.7 fF and one with a
-fixed unit 5.7 to 7.2 fF. The two nodes of a trim unit differ by at most 0.58 fF in the
-thermometer units and 0.55 to 0.70 fF in the binary ones, a fixed offset that the trim takes up.
+The core measures 150.9 by 78.8 um (11891 um2) and carries 1014 fF of extracted wiring. A ring
+node without a unit carries 3.4 to 4.6 fF and a node with a trim unit 7.2 to 8.9 fF. The two
+nodes of a trim unit differ by -0.49 to +0.41 fF, a fixed offset that the trim takes up, and
+the level tap's nodes by 0.27 fF.
 
 ![Core layout](doc/plots/core_layout.png)
 
