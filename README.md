@@ -109,8 +109,12 @@ temperature can drift out of the window at the other.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 8fbbdf7 (8
-cores, 31 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
+The table below still gives the figures of the core before the NANDs carried the shrink
+again, and no whole run of the redrawn core has finished yet. On the redrawn core, single
+benches gave 16.0% supply sensitivity (supply, tt), single-shot errors of 0.83 LSB at tt and 1
+LSB at ss_cold with every pass counted (convert, in an unfinished `.ci/run` of commit 9c3851b),
+and 0 late-stop flag errors at tt (late). The figures below come from one run of `.ci/run` on a
+fresh clone of commit 8fbbdf7 (8 cores, 31 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
 transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
 merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with
 only the model and the flow rows open, and the core's own run ended `SIGNOFF PASS`.
