@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share start-phases clean
 
 all: logic tables core layout extract
 
@@ -115,6 +115,11 @@ crossings: extract
 # at a time, outside CI; writes doc/carry_steps.rst
 carry-steps: extract
 	$(PYTHON) scripts/carry_steps.py
+
+# A 0.9 ns conversion of the whole macro at four phases of the clock at ss_cold, two runs at a
+# time, outside CI; writes doc/start_phases.rst
+start-phases: extract logic
+	$(PYTHON) scripts/start_phases.py
 
 # Shrink of the extracted core at code 128 as designed and with both NANDs at beta 1, outside
 # CI; writes doc/nand_share.rst

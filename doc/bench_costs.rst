@@ -243,3 +243,58 @@ The decks were written at commit a7e7b4f from the extracted core of ``make extra
 hand with the kit's ``.spiceinit`` beside each deck, one ngspice thread a run and at most two
 runs at once. The CPU times are rusage on a machine shared with up to ten other ngspice runs,
 so they can differ by more than the 5% seen on a quieter machine.
+
+Cost in CI on the redrawn core
+------------------------------
+
+The ``.ci/run`` of commit 9c3851b on a fresh clone (8 cores, 65 minutes) took 320 CPU-minutes
+for both sign-off runs, by the shell's ``times``. The benches' own ``cpu_minutes`` of that run:
+
+==========  =======  =======  =====================================================
+Bench       Corner   CPU-min  Decks
+==========  =======  =======  =====================================================
+convert     tt       39.1     trim search, two chains, with the chained Tref
+convert     ss_cold  31       trim search, two chains, with the chained Tref
+convert     ff_hot   58.8     trim search, two chains, the second with 2 ns
+power       tt       45.5     trim search, the period, two references, the logic
+rate        ss_cold  27.4     trim search, one chain of three conversions
+sequence    tt       20.1     seven decks at code 200
+late        every    12.9     one chain a corner, 4.05 to 4.81 each
+held        tt       4.94     trim search, two temperatures
+==========  =======  =======  =====================================================
+
+The other 80 CPU-minutes are the ring decks of both configurations (18 in the macro's run and
+6 in the core's), the supply, wake and leak decks, the logic bench and the planted faults. The
+conversions cost more than on the core before the redraw, because the new first counter stage
+and the level tap add devices, every chain now starts one clock after ``ready``, and each
+convert run converts Tref once more at the end of its second chain.
+
+Where a step of a whole-macro deck goes
+---------------------------------------
+
+The first 200 ns of the convert bench's first chain at tt (wake-up and the 0.6 ns conversion,
+code 18) were run alone from the deck of that CI run, with ``rusage all``. The macro has 590
+MOSFETs (304 in the core, 168 in the output latch, 56 in the pulse latch, 44 in the boundary
+buffers and 18 in the header). Of the analysis time, 89% is spent loading the matrix, and a
+profile with ``perf`` puts 75% of all CPU time in the kit's compiled PSP model and the maths
+library that it calls. The step is mostly bound by the 20 ps limit (11599 accepted time points
+in 200 ns), and each time point takes 3.2 to 3.6 Newton iterations. The cost of a deck is
+therefore close to the product of its simulated time and its device count.
+
+Three solver settings were tried on that deck, each against the unchanged deck run at the same
+time on the same machine (four runs at once):
+
+=====================================  ======  ==========  ========  ========  ====
+Setting                                CPU-s   Iterations  Accepted  Rejected  Code
+=====================================  ======  ==========  ========  ========  ====
+as in the benches (KLU, trapezoidal)   274     41395       11599     1502      18
+abstol 1e-10 A and vntol 10 uV         271     40074       11600     1524      18
+reltol 3e-3                            failed  46976       7023      31        none
+Gear integration                       399     58441       14359     3836      18
+=====================================  ======  ==========  ========  ========  ====
+
+Looser current and voltage tolerances saved 3% of the iterations and no time. A looser relative
+tolerance stopped at 131 ns with "timestep too small" at the source that gives the chain's stops. Gear
+integration rejected 2.5 times as many time points and cost 46% more. The decks keep their
+settings, so the solver is not a lever either, and the budget of 150 CPU-minutes is still
+missed.

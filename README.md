@@ -190,6 +190,7 @@ commit that made them:
 | `make crossings` | each block's shortest bench at ss 1.08 V -40 C, ff 1.08 V 85 C and ss 1.32 V -40 C | doc/crossings.rst |
 | `make carry-steps` | r at both codes of every carry of the binary trim bits at ss, 1.08 V, 85 C | doc/carry_steps.rst |
 | `make nand-share` | r at code 128 at tt, as designed and with both NANDs at beta 1 | doc/nand_share.rst |
+| `make start-phases` | the whole macro converting 0.9 ns at four phases of the clock at ss_cold | doc/start_phases.rst |
 
 ## Core layout
 
