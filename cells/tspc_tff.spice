@@ -3,8 +3,8 @@
 .subckt tspc_tff clk rst_n q qb vddv vss
 * clock buffer: the ring node sees one inverter's gate whatever the state of the stages, whose
 * clock inputs loaded it by their state and made the shrink fall 8% for wider pulses at ss_cold
-xp14 ck_n clk vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ as the level tap's input inverter
-xn14 ck_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ as the level tap's input
+xp14 ck_n clk vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ small, a light load on the ring node
+xn14 ck_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xp14
 xp15 ck ck_n vddv vddv sg13_lv_pmos w=1.4u l=0.13u $ drives the four clock gates and their wiring
 xn15 ck ck_n vss vss sg13_lv_nmos w=0.7u l=0.13u $ as xp15, for equal edges
 

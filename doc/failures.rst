@@ -302,3 +302,25 @@ step too small at ``clear_n``, ``fired`` or ``bit0``. A node shunt of 1e14 ohm s
 and not the second, 1e12 ohm the second and not the nominal ss_cold at 85 C, and 1e13 ohm both.
 Starting from zero with ``uic`` and a longer clear gave a ring with more than one edge and a
 wrong shrink. The ring and supply decks carry the 1e13 ohm shunt.
+
+Transfer curve bent at ss_cold by the level tap
+-----------------------------------------------
+
+On the redrawn core at ss_cold and code 120 the convert bench read 9, 15, 27, 40 and 47 for 0.6
+to 1.2 ns and the rate bench 102 for 2 ns, 4.33 LSB above the line of its 0.6 and 1.2 ns
+references (CI run of commit 9c3851b). A deck of the extracted core alone, whose 2 ns pulse ran
+until it died and whose every ring node was saved, gave about 14.1 ps a pass down to 0.8 ns and
+then 16.6 ps at 0.6 to 0.7 ns and 19.0 ps at 0.4 to 0.5 ns; at tt it stayed near 14.1 ps down to
+0.6 ns. Split stage by stage, all of the rise came from stages 40 to 44. The level tap's output
+wire couples 1.33 fF into n41, the dummy's ring node, and 1.79 fF into the dummy's inner node,
+and at ss_cold the output swung 0.41 to 0.66 ns after each edge on n41. When the next edge on n41
+fell inside that swing, the coupling moved it and shortened the pulse. The same deck with every
+coupling of ``ring_level`` moved to ground lost the bend (14.54 ps at 0.6 to 0.7 ns), while 10 pF
+on every trim control node, 1 pF on the NAND stack nodes or a netlist without the TSPC pair kept
+it.
+
+Fixed by a level tap of twice the widths, 1.2/0.6 um and 2.4/1.2 um at 0.13 um, for the tap and
+its dummy alike, so that ``ring_level`` crosses mid-rail 0.32 ns after the ring edge instead of
+0.51 ns. On the extracted core at ss_cold the shrink then stayed within 0.33 ps from 0.6 to 2 ns
+(14.77, 14.56, 14.88, 14.78 and 15.30 ps from the widest bin to 0.45 to 0.6 ns), the loop grew by
+7 ps and the core's size did not change.

@@ -86,8 +86,8 @@ TSPC_L = 0.13
 
 # Level tap on n42, low at rest, and its dummy on n41
 LEVEL_TAP = [
-    ("n1", "n", "a_n", "a", "vss", 0.3), ("n2", "n", "y", "a_n", "vss", 0.3),
-    ("p1", "p", "a_n", "a", "vddv", 0.6), ("p2", "p", "y", "a_n", "vddv", 0.6),
+    ("n1", "n", "a_n", "a", "vss", 0.6), ("n2", "n", "y", "a_n", "vss", 1.2),
+    ("p1", "p", "a_n", "a", "vddv", 1.2), ("p2", "p", "y", "a_n", "vddv", 2.4),
 ]
 LEVEL_L = 0.13
 LEVEL_NODE, LEVEL_DUMMY_NODE = 42, 41
