@@ -1,6 +1,7 @@
 """Whole-macro bench decks"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -396,7 +397,7 @@ def core_deck(header, netlist, bench, title=None):
     text = "\n".join([title or lines[0], f".include {header}", f".include {netlist}",
                       *levels(netlist, ("ring", "core"))] + body) + "\n"
     text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    return text.replace("xcore.xring.n16", "xcore." + probe(netlist, "xring.n16"))
+    return re.sub(r"xcore\.xring\.(n\d+)\b", lambda node: "xcore." + probe(netlist, "xring." + node[1]), text)
 
 
 def find_trim():

@@ -3,9 +3,8 @@
 .include $ROOT/cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The TSPC's keeper and the ring's two static states left the operating point without a
-* solution at tt, 85 C and at ss_cold, so every node gets a 1e13 ohm shunt, which
-* draws 0.1 pA a volt against nanoamperes of device leakage.
+* Every node also keeps a 1e13 ohm shunt, which draws 0.1 pA a volt against nanoamperes of
+* device leakage, as the decks did before the operating point guess below was added.
 .option rshunt=1e13
 
 * supplies
@@ -48,6 +47,27 @@ xcore pulse_n clear_n fired bit0 bit0_n ring_level sel_0 sel_1 sel_2 sel_3 sel_4
 xload0 bit0_load bit0 vddv vss sg13g2_inv_1
 xload1 bit0_n_load bit0_n vddv vss sg13g2_inv_1
 xload2 ring_level_load ring_level vddv vss sg13g2_inv_1
+
+* start the operating point from the cleared ring
+* Found from scratch, the operating point needed source stepping on every run and failed on some
+* mismatch seeds even with a node shunt. Node n(k) is guessed at its level under the clear, low
+* for even k and high for odd k, and n8, n9, n41 and n42 carry the core's names.
+.nodeset v(xcore.xring.n0)=0 v(xcore.xring.n1)={vsup} v(xcore.xring.n2)=0 v(xcore.xring.n3)={vsup}
+.nodeset v(xcore.xring.n4)=0 v(xcore.xring.n5)={vsup} v(xcore.xring.n6)=0 v(xcore.xring.n7)={vsup}
+.nodeset v(xcore.tap)=0 v(xcore.tap_pair)={vsup} v(xcore.xring.n10)=0 v(xcore.xring.n11)={vsup}
+.nodeset v(xcore.xring.n12)=0 v(xcore.xring.n13)={vsup} v(xcore.xring.n14)=0 v(xcore.xring.n15)={vsup}
+.nodeset v(xcore.xring.n16)=0 v(xcore.xring.n17)={vsup} v(xcore.xring.n18)=0 v(xcore.xring.n19)={vsup}
+.nodeset v(xcore.xring.n20)=0 v(xcore.xring.n21)={vsup} v(xcore.xring.n22)=0 v(xcore.xring.n23)={vsup}
+.nodeset v(xcore.xring.n24)=0 v(xcore.xring.n25)={vsup} v(xcore.xring.n26)=0 v(xcore.xring.n27)={vsup}
+.nodeset v(xcore.xring.n28)=0 v(xcore.xring.n29)={vsup} v(xcore.xring.n30)=0 v(xcore.xring.n31)={vsup}
+.nodeset v(xcore.xring.n32)=0 v(xcore.xring.n33)={vsup} v(xcore.xring.n34)=0 v(xcore.xring.n35)={vsup}
+.nodeset v(xcore.xring.n36)=0 v(xcore.xring.n37)={vsup} v(xcore.xring.n38)=0 v(xcore.xring.n39)={vsup}
+.nodeset v(xcore.xring.n40)=0 v(xcore.level_pair)={vsup} v(xcore.level_node)=0 v(xcore.xring.n43)={vsup}
+.nodeset v(xcore.xring.n44)=0 v(xcore.xring.n45)={vsup} v(xcore.xring.n46)=0 v(xcore.xring.n47)={vsup}
+.nodeset v(xcore.xring.n48)=0 v(xcore.xring.n49)={vsup} v(xcore.xring.n50)=0 v(xcore.xring.n51)={vsup}
+.nodeset v(xcore.xring.n52)=0 v(xcore.xring.n53)={vsup} v(xcore.xring.n54)=0 v(xcore.xring.n55)={vsup}
+.nodeset v(xcore.xring.n56)=0 v(xcore.xring.n57)={vsup} v(xcore.xring.n58)=0 v(xcore.xring.n59)={vsup}
+.nodeset v(xcore.xring.n60)=0 v(xcore.xring.n61)={vsup} v(xcore.xring.n62)=0 v(xcore.xring.n63)={vsup}
 
 .control
 set num_threads=1

@@ -303,6 +303,13 @@ and not the second, 1e12 ohm the second and not the nominal ss_cold at 85 C, and
 Starting from zero with ``uic`` and a longer clear gave a ring with more than one edge and a
 wrong shrink. The ring and supply decks carry the 1e13 ohm shunt.
 
+The shunt alone still failed on two of the 12 tt seeds in the CI run of commit 9c3851b ("Transient
+op failed, timestep too small"). The ring and supply decks now also guess every ring node at its
+level under the clear (``.nodeset``, low for even stages and high for odd ones), and the decks
+that the whole-macro benches and the make targets build from the ring bench rename every ring
+node of the extracted core, not only n16, so the guess reaches them too. With it, 12 seeds at each
+of tt, ss_cold and ff_hot found their operating point, and the nominal tt figures did not move.
+
 Transfer curve bent at ss_cold by the level tap
 -----------------------------------------------
 
@@ -324,3 +331,36 @@ its dummy alike, so that ``ring_level`` crosses mid-rail 0.32 ns after the ring 
 0.51 ns. On the extracted core at ss_cold the shrink then stayed within 0.33 ps from 0.6 to 2 ns
 (14.77, 14.56, 14.88, 14.78 and 15.30 ps from the widest bin to 0.45 to 0.6 ns), the loop grew by
 7 ps and the core's size did not change.
+
+Trim range short of the redrawn core's mismatch at ss_cold
+----------------------------------------------------------
+
+Twelve mismatch seeds of the redrawn core spread 30.73 ps (sigma) at ss_cold before the search,
+against 18.01 ps at tt and 13.86 ps at ff_hot (``make seeds``, r at code 128 interpolated between
+codes 0 and 255), because the NANDs that now carry the shrink add their own mismatch. The trim
+range rows would then need r at most -100.6 ps at code 0 and at least 128.6 ps at code 255 at
+ss_cold. The core reaches -91.5 ps at code 0 at -40 C, which misses the low row by 9.1 ps, while
+every seed's own search still landed within 11.71 to 15.51 ps.
+
+The range grows with the trim units, and so does the loop, whose slowest end (ss_cold, 85 C)
+must stay within 6.5 ns. Three sizes were drawn and extracted, DRC and LVS clean, and run with
+the ring bench at ss_cold:
+
+=====================  ==========  ==================  ==========  =============
+Trim units             Core (um2)  r at code 0, -40 C  Loop, 85 C  r found, 85 C
+=====================  ==========  ==================  ==========  =============
+as drawn, LSB 0.15 um  11891       -91.5 ps            6.4437 ns   14.00 ps
+LSB 0.16 um (x1.067)   12036       -99.1 ps            6.5015 ns   13.32 ps
+LSB 0.17 um (x1.133)   12181       -106.7 ps           6.5585 ns   8.30 ps
+=====================  ==========  ==================  ==========  =============
+
+A range that met the low row would need units about 1.08 times as wide, and the loop would then
+exceed 6.5 ns at ss_cold, 85 C. At 1.133 times the range also bent, so the search's straight
+line between codes 0 and 255 found code 112 and 8.30 ps at 85 C. The units stay as drawn.
+
+Those seeds were drawn before the level tap's widths were doubled. On the present core the same 12
+seeds gave other draws, likely because the redrawn netlist lists its devices in another order, and
+they spread 15.90 ps at tt, 26.94 ps at ss_cold and 11.89 ps at ff_hot, and the ss_cold rows
+became -87.3 and 115.3 ps, which the core meets with 4.2 and 20.2 ps to spare. The two draws
+at ss_cold differ by 12%, within the scatter of a sigma taken from 12 seeds (about 21%), so the
+low row at ss_cold has little margin. The tt rows keep the stricter figures of the first draw.
