@@ -230,13 +230,14 @@ count. The core's run in the CI run of commit 8fbbdf7 ended `SIGNOFF PASS`:
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
 times the shrink of one at 0.15 um while the loop load grows mostly with the width. The core
 has no fixed load. On the nominal die at code 128 and tt the drawn core shrinks the pulse by
-14.33 ps, and a copy of its extracted netlist with both NANDs scaled back to their neighbours'
-width by 4.52 ps, so the NANDs' width ratio carries 68% of it (`make nand-share`,
+14.98 ps, and a copy of its extracted netlist with both NANDs scaled back to their neighbours'
+width by 4.99 ps, so the NANDs' width ratio carries 67% of it (`make nand-share`,
 doc/nand_share.rst). The rest comes from wiring that differs between neighbouring nodes, the
 largest part at the TSPC's tap and its dummy (7.35 and 9.66 fF). Before the search, twelve
-mismatch seeds of the redrawn core spread 18.01 ps (sigma) at tt and 27 C, r at code 128
-interpolated between codes 0 and 255 (`make seeds`), and each seed's own search brought it to
-13.96 to 16.49 ps. The seeds at ss_cold and ff_hot were not run again on this core.
+mismatch seeds of the core spread 15.90 ps (sigma) at tt, 26.94 ps at ss_cold and 11.89 ps at
+ff_hot, r at code 128 interpolated between codes 0 and 255 (`make seeds`), and each seed's own
+search brought it to 13.91 to 16.81 ps at tt, 10.88 to 14.67 ps at ss_cold and 13.24 to 15.14 ps
+at ff_hot.
 
 The core measures 150.9 by 78.8 um (11891 um2) and carries 1014 fF of extracted wiring. A ring
 node without a unit carries 3.4 to 4.6 fF and a node with a trim unit 7.2 to 8.9 fF. The two
