@@ -239,7 +239,7 @@ ff_hot, r at code 128 interpolated between codes 0 and 255 (`make seeds`), and e
 search brought it to 13.91 to 16.81 ps at tt, 10.88 to 14.67 ps at ss_cold and 13.24 to 15.14 ps
 at ff_hot.
 
-The core measures 150.9 by 78.8 um (11891 um2) and carries 1014 fF of extracted wiring. A ring
+The core measures 150.9 by 78.8 um (11891 um2) and carries 1012 fF of extracted wiring. A ring
 node without a unit carries 3.4 to 4.6 fF and a node with a trim unit 7.2 to 8.9 fF. The two
 nodes of a trim unit differ by -0.49 to +0.41 fF, a fixed offset that the trim takes up, and
 the level tap's nodes by 0.27 fF.
