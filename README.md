@@ -242,7 +242,7 @@ at ff_hot.
 The core measures 150.9 by 78.8 um (11891 um2) and carries 1012 fF of extracted wiring. A ring
 node without a unit carries 3.4 to 4.6 fF and a node with a trim unit 7.2 to 8.9 fF. The two
 nodes of a trim unit differ by -0.49 to +0.41 fF, a fixed offset that the trim takes up, and
-the level tap's nodes by 0.27 fF.
+the level tap's nodes by 0.28 fF.
 
 ![Core layout](doc/plots/core_layout.png)
 
