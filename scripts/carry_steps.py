@@ -98,7 +98,8 @@ def table(rows, header):
     return [rule, line(header), rule, *map(line, rows), rule]
 
 
-def main():
+def setup():
+    """The kit's environment, the merged core and the commit that a record names."""
     # the kit's .spiceinit finds its OSDI models through PDK and PDK_ROOT
     os.environ.update(PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
     netlist = ROOT / "build/layout/core_merged.spice"
@@ -106,6 +107,11 @@ def main():
         raise SystemExit(f"error: {netlist} is missing; run make extract")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    return netlist, commit
+
+
+def main():
+    netlist, commit = setup()
 
     # Write the corner's models
     out = ROOT / "build/carry_steps"

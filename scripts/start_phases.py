@@ -3,13 +3,13 @@
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
+from carry_steps import kit, setup, table  # noqa: E402
 
 PROCESS, VDD, TEMP = "ss", 1.08, -40
 CORNER_LIBS = [("cornerMOSlv.lib", "mos_ss"), ("cornerMOShv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"),
@@ -22,29 +22,8 @@ JOBS = 2
 BLOCKS = ["pulse_latch", "power_header", "output_latch"]
 
 
-def kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def table(rows, header):
-    """An RST simple table from a header and rows of text cells."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule, *map(line, rows), rule]
-
-
 def main():
-    # the kit's .spiceinit finds its OSDI models through PDK and PDK_ROOT
-    os.environ.update(PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
-    core = ROOT / "build/layout/core_merged.spice"
-    if not core.exists():
-        raise SystemExit(f"error: {core} is missing; run make extract")
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    core, commit = setup()
 
     # Write the corner's models and the cells of the macro, with the extracted core
     out = ROOT / "build/start_phases"
