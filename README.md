@@ -109,43 +109,43 @@ temperature can drift out of the window at the other.
 
 ## Results
 
-The table below still gives the figures of the core before the NANDs carried the shrink
-again, and no whole run of the redrawn core has finished yet. On the redrawn core, single
-benches gave 16.0% supply sensitivity (supply, tt), single-shot errors of 0.83 LSB at tt and 1
-LSB at ss_cold with every pass counted (convert, in an unfinished `.ci/run` of commit 9c3851b),
-and 0 late-stop flag errors at tt (late). The figures below come from one run of `.ci/run` on a
-fresh clone of commit 8fbbdf7 (8 cores, 31 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every
-transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
-merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with
-only the model and the flow rows open, and the core's own run ended `SIGNOFF PASS`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 465bb20 (8 cores,
+66 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every transistor
+figure simulates the drawn core's extracted netlist (capacitance only, fingers merged) with the
+other blocks on their schematics. The macro's run ended `SIGNOFF FAIL` on the `power_code` row,
+which was met on the core before the level tap was widened and now stands in the pending list,
+besides the open model and flow rows. The core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.15 to 15.11 ps (ring) | met |
-| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 11.9%, 14.31 and 12.68 ps (supply, tt) | met |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 1.33 LSB over the three corners (convert) | met |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.148 MS/s (rate, ss_cold) | met |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 12.57 to 14.79 ps (ring) | met |
+| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 18.2%, 15.96 and 13.27 ps (supply, tt) | met |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0.5 to 0.83 LSB over the three corners (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.46 MS/s (rate, ss_cold) | met |
 | Wake-up from enable to ready | at most 50 ns | 29.3 to 34.6 ns (wake) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.412 mW, of which 0.107 mW logic (power, tt) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.423 mW, of which 0.109 mW logic (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
-| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.75 to 6.35 ns (ring) | met |
-| Trim range, r at code 0 and 255 | tt -41.6 and 69.6 ps, ss_cold -71.8 and 99.8 ps, ff_hot -23.3 and 51.3 ps (3.5 sigma of the drawn core's seeds) | tt -75.7 and 96.5 ps, ss_cold -100.2 and 126.6 ps, ff_hot -63.4 and 82.3 ps, worst of both temperatures (ring) | met |
-| Mean trim step | at most 2 ps | 0.57 to 1.10 ps (ring) | met |
-| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 13.29, 18.36, 14.31 and 12.68 ps (held, supply, tt) | met |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.83 to 14.20 ps (ring, tt) | met |
-| Full-scale code on the calibrated line | within 1.5 LSB | 1 LSB (convert, ff_hot); 0 LSB (power, tt); 1.33 LSB (rate, ss_cold) | met |
+| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.79 to 6.44 ns (ring) | met |
+| Trim range, r at code 0 and 255 | tt -56.0 and 84.0 ps, ss_cold -87.3 and 115.3 ps, ff_hot -34.7 and 62.7 ps (3.5 sigma of 12 seeds) | tt -75.0 and 99.3 ps, ss_cold -91.5 and 135.5 ps, ff_hot -62.8 and 83.2 ps, worst of both temperatures (ring) | met |
+| Mean trim step | at most 2 ps | 0.57 to 1.11 ps (ring) | met |
+| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 12.13, 19.35, 15.96 and 13.27 ps (held, supply, tt) | met |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 13.92 to 16.82 ps (ring, tt) | met |
+| Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 codes (convert) | met |
+| Late stops flagged | 0 errors | 0 at every corner (late) | met |
+| Full-scale code on the calibrated line | within 1.5 LSB | 0.67 LSB (convert, ff_hot); 1 LSB (rate, ss_cold); 2.33 LSB (power, tt) | missed at tt |
 | Sequence cases and the trim write during a conversion | 0 errors | 0 (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Model against the ring, code noise | within 10%, at most 0.5 LSB | the model is not built | pending |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 3.7% after the search (ring, tt); before it the seeds spread 13.9 ps about a mean of 19.1 ps at code 131 | met |
-| Core area (stretch) | none | 10789 um2 (bounding box of core) | measured |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 5.8% after the search (ring, tt) | missed (stretch) |
+| Core area (stretch) | none | 11891 um2 (bounding box of core) | measured |
 
-Both sign-off runs took 159.8 CPU-minutes by the shell's `times`, against the budget of 150,
-which stays pending. The buffered TSPC counts the last narrow passes of every pulse, which the
-bare TSPC missed, so every conversion now simulates about 28 more passes; before that change
-the same run took 135.4 CPU-minutes.
+The power run's 2 ns code was 116 against 118.33 on the line of its references (18 and 61 for
+0.6 and 1.2 ns). One code of the 0.6 ns reference moves that line by 2.33 LSB at 2 ns, and the
+core alone shrinks about 2% more a pass for wide pulses than for narrow ones at tt. Both sign-off
+runs took 302 CPU-minutes by the shell's `times`, against the budget of 150, which stays
+pending (doc/bench_costs.rst).
 
 ## Benches
 
@@ -218,14 +218,14 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The core's run in the CI run of commit 8fbbdf7 ended `SIGNOFF PASS`:
+count. The core's run in the CI run of commit 465bb20 ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 14.87 / 15.11 | 13.76 / 13.15 | 13.50 / 14.62 |
-| Code found | 133 / 127 | 128 / 125 | 135 / 129 |
-| r at code 0 and 255 (ps) | -75.7, 96.5 / -94.3, 122.6 | -100.2, 126.6 / -123.5, 156.8 | -63.4, 82.3 / -78.6, 104.8 |
-| Loop delay at code 0 and 255 (ns) | 3.75, 3.83 / 4.33, 4.43 | 5.58, 5.70 / 6.21, 6.35 | 2.75, 2.83 / 3.27, 3.36 |
+| Resolution after the trim search (ps) | 13.77 / 14.80 | 12.57 / 14.00 | 14.19 / 13.99 |
+| Code found | 130 / 122 | 118 / 115 | 134 / 122 |
+| r at code 0 and 255 (ps) | -75.0, 99.3 / -90.5, 127.9 | -91.5, 135.5 / -113.6, 168.7 | -62.8, 83.2 / -74.4, 110.4 |
+| Loop delay at code 0 and 255 (ns) | 3.80, 3.89 / 4.38, 4.49 | 5.67, 5.79 / 6.30, 6.44 | 2.79, 2.86 / 3.31, 3.40 |
 
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
 times the shrink of one at 0.15 um while the loop load grows mostly with the width. The core
