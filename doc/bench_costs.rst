@@ -263,7 +263,11 @@ late        every    12.9     one chain a corner, 4.05 to 4.81 each
 held        tt       4.94     trim search, two temperatures
 ==========  =======  =======  =====================================================
 
-The other 80 CPU-minutes are the ring decks of both configurations (18 in the macro's run and
+The run of commit 465bb20, with the level tap widened and the ring decks' operating point
+guessed, took 302 CPU-minutes by the same measure (convert 43.1, 29.6 and 58 at tt, ss_cold
+and ff_hot, power 44.1, rate 26.8, sequence 18.9, late 13.1 and held 3.43).
+
+The other 80 CPU-minutes of the run of commit 9c3851b are the ring decks of both configurations (18 in the macro's run and
 6 in the core's), the supply, wake and leak decks, the logic bench and the planted faults. The
 conversions cost more than on the core before the redraw, because the new first counter stage
 and the level tap add devices, every chain now starts one clock after ``ready``, and each
