@@ -308,7 +308,10 @@ op failed, timestep too small"). The ring and supply decks now also guess every 
 level under the clear (``.nodeset``, low for even stages and high for odd ones), and the decks
 that the whole-macro benches and the make targets build from the ring bench rename every ring
 node of the extracted core, not only n16, so the guess reaches them too. With it, 12 seeds at each
-of tt, ss_cold and ff_hot found their operating point, and the nominal tt figures did not move.
+of tt, ss_cold and ff_hot found their operating point. A supply ramped from 0 V with the clear
+held was tried first and dropped: it left edges in the ring that need up to a loop to leave
+through NAND B, one still stood at the release at ss, 85 C, code 255, and at tt, -40 C the early
+crossings moved the measured passes so that r read -137 ps at code 0.
 
 Transfer curve bent at ss_cold by the level tap
 -----------------------------------------------
