@@ -91,6 +91,7 @@ LEVEL_TAP = [
 ]
 LEVEL_L = 0.13
 LEVEL_NODE, LEVEL_DUMMY_NODE = 42, 41
+TOP_PORTS = {"ring_level"}
 
 
 class Drawing:
@@ -595,7 +596,7 @@ def build(path):
         d.via(2, x, y)
         d.m3_columns.append((x, min(ring_y, y), max(ring_y, y)))
 
-    # Ports on M4 columns to the bottom edge
+    # Ports on M4 columns to the bottom edge, the ring level to the top
     ports = []
     for stage, port in ((NAND_A, "pulse_n"), (NAND_B, "clear_n")):
         x = stage_x(stage) + 0.15
@@ -617,6 +618,13 @@ def build(path):
         d.box(METAL[3], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         d.via(2, x, y)
         d.via(3, x, y)
+
+        # Take the ring level out at the top edge. Its column to the bottom edge crossed the row and a
+        # trim unit on node 21, and its edges, which follow node 42, moved that node's edges.
+        if port in TOP_PORTS:
+            d.box(METAL[4], x - 0.12, y - 0.2, x + 0.12, core_top)
+            d.label(4, port, x - 0.12, core_top - 0.5, x + 0.12, core_top)
+            continue
         d.box(METAL[4], x - 0.12, core_bottom, x + 0.12, y + 0.2)
         d.label(4, port, x - 0.12, core_bottom, x + 0.12, core_bottom + 0.5)
 

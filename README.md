@@ -209,9 +209,10 @@ a Metal3 drop. The bands above the row are drawn mirrored, so their tracks lie n
 as they do below it. The TSPC taps n8 and its dummy, held in reset, taps n9; both are drawn in
 two rows of devices with short tracks, because long parallel tracks coupled the stage's
 floating nodes and made it drop passes. The level tap on n42 drives `ring_level`, and its
-dummy loads n41. The trim selects, `pulse_n`, `clear_n`, `fired`, `bit0`, `bit0_n` and
-`ring_level` leave the core on Metal4 at its bottom edge, and `vddv` and `vss` are Metal3 straps
-at both sides.
+dummy loads n41. The trim selects, `pulse_n`, `clear_n`, `fired`, `bit0` and `bit0_n` leave the
+core on Metal4 at its bottom edge, and `vddv` and `vss` are Metal3 straps at both sides.
+`ring_level` leaves at the top edge, so that its column, whose edges follow n42, crosses neither
+the row nor the trim units below it.
 
 You size a trim unit's drivers with `DRIVER_N` and `DRIVER_P`, and the script places the
 bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout
