@@ -367,3 +367,24 @@ they spread 15.90 ps at tt, 26.94 ps at ss_cold and 11.89 ps at ff_hot, and the 
 became -87.3 and 115.3 ps, which the core meets with 4.2 and 20.2 ps to spare. The two draws
 at ss_cold differ by 12%, within the scatter of a sigma taken from 12 seeds (about 21%), so the
 low row at ss_cold has little margin. The tt rows keep the stricter figures of the first draw.
+
+Full-scale code below the line of its references at tt
+------------------------------------------------------
+
+After the level tap was widened, the power bench at tt read 116 for 2 ns against 118.33 on the
+line of its 0.6 and 1.2 ns references (18 and 61), 2.33 LSB (CI run of commit 465bb20). The
+extracted core alone at code 128, whose 2.1 ns pulse ran until it died, shrank 13.98 to 14.75 ps
+a pass in every bin of width from 0.4 to 2.1 ns but one, 15.07 ps at 1.4 to 1.6 ns, with single
+passes up to 16.35 ps. Split stage by stage, the extra shrink of those passes came from stage 21 (0.85 ps) and
+stage 43 (0.30 ps). The Metal4 column that took ``ring_level`` to the bottom edge ran from the
+level tap above the row across the row and over the trim unit on n21 and n22 below it, and
+coupled 0.52 fF into n21. ``ring_level`` switches about 0.2 ns after each edge on n42, which is
+the moment when the pulse's other edge passes n21 if the pulse is about 1.57 ns wide, so every
+conversion longer than that lost about 1 ps a pass over some ten passes. The 0.6 and
+1.2 ns references never reach it, so the full-scale code fell below their line.
+
+Fixed by taking ``ring_level`` out at the core's top edge, above the level tap, so that its
+column crosses no ring wire. The extraction then has no coupling from ``ring_level`` to n20, n21 or
+n22, and the same deck shrank 13.79 to 14.30 ps a pass in every bin from 0.4 to 2.1 ns at tt,
+13.58 to 14.70 ps from 0.5 to 2.1 ns at ss_cold (code 120) and 14.33 to 14.70 ps from 0.4 to
+2.1 ns at ff_hot (code 123).

@@ -231,8 +231,8 @@ count. The core's run in the CI run of commit 465bb20 ended `SIGNOFF PASS`:
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
 times the shrink of one at 0.15 um while the loop load grows mostly with the width. The core
 has no fixed load. On the nominal die at code 128 and tt the drawn core shrinks the pulse by
-14.98 ps, and a copy of its extracted netlist with both NANDs scaled back to their neighbours'
-width by 4.99 ps, so the NANDs' width ratio carries 67% of it (`make nand-share`,
+14.04 ps, and a copy of its extracted netlist with both NANDs scaled back to their neighbours'
+width by 3.77 ps, so the NANDs' width ratio carries 73% of it (`make nand-share`,
 doc/nand_share.rst). The rest comes from wiring that differs between neighbouring nodes, the
 largest part at the TSPC's tap and its dummy (7.35 and 9.66 fF). Before the search, twelve
 mismatch seeds of the core spread 15.90 ps (sigma) at tt, 26.94 ps at ss_cold and 11.89 ps at
