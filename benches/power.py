@@ -102,6 +102,10 @@ xlogic clk rail_good fired stopped bit0_n ring_level {' '.join(TRIM_PINS)} arm r
 * the loads that the macro puts on these nets
 cpulse pulse_n 0 10f
 carm arm 0 15f
+
+* Gear integration, because trapezoidal integration stopped with a time step too small at clk
+* on a 117-pass conversion, at the 200 ps bound and at 100 ps alike
+.option method=gear
 .control
 set num_threads=1
 save i(vvdd) v(ready)

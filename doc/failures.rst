@@ -388,3 +388,16 @@ column crosses no ring wire. The extraction then has no coupling from ``ring_lev
 n22, and the same deck shrank 13.79 to 14.30 ps a pass in every bin from 0.4 to 2.1 ns at tt,
 13.58 to 14.70 ps from 0.5 to 2.1 ns at ss_cold (code 120) and 14.33 to 14.70 ps from 0.4 to
 2.1 ns at ff_hot (code 123).
+
+Logic deck of the power bench stopped short
+-------------------------------------------
+
+With the ring level's column moved, the power bench at tt converted 2 ns into 117 and its logic
+deck, which runs the logic on the kit's transistors with the passes and loop of the macro's
+conversion (117 passes of 4.19 ns), stopped at 196.674 ns with a time step too small at
+``clk``. It never re-armed, so the bench had no power figure. The same deck stopped at 173.89 ns
+with a 100 ps bound instead of 200 ps, and at 196.674 ns with a 1e12 ohm shunt on every node. With
+Gear integration it ran to its end in 777 s and gave 71.7 pC from the start to the re-arm and
+35.5 uA armed, against 73.2 pC and 37.9 uA of the trapezoidal deck of the CI run of commit
+465bb20, which had 116 passes. The logic deck now uses Gear integration, and the power bench at
+tt, whose conversion gives this pass count on the present core, is the case that shows it.
