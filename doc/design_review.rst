@@ -259,7 +259,7 @@ Review of the drawn core
      - Rows ``pass_count`` (the code against the rises of the buffered tap in every
        conversion) and ``repeat_code`` (Tref first after enable and at the end of a chain), at
        every corner (exist), and ``make start-phases`` (0.9 ns at four phases of the clock at
-       ss_cold, codes 27 at every phase, doc/start_phases.rst).
+       ss_cold, codes 29 at every phase, doc/start_phases.rst).
    * - D4
      - The untrimmed spread of the seeds is interpolated between codes 0 and 255, but was
        stated as if simulated.
