@@ -267,6 +267,14 @@ The run of commit 465bb20, with the level tap widened and the ring decks' operat
 guessed, took 302 CPU-minutes by the same measure (convert 43.1, 29.6 and 58 at tt, ss_cold
 and ff_hot, power 44.1, rate 26.8, sequence 18.9, late 13.1 and held 3.43).
 
+The run of commit 417c522, with ``ring_level`` taken out at the core's top edge and the power
+bench's logic deck on Gear integration, took 322 CPU-minutes (convert 46.8, 32.4 and 58.1 at tt,
+ss_cold and ff_hot, power 46.8, rate 27.4, sequence 21.3, late 14.2 and held 3.93). Its logic
+deck took 739 CPU-s against about 530 on trapezoidal integration. The deck benches, which print
+no CPU of their own, gave these sums of ngspice's analysis time, which is wall time on the
+loaded machine: ring 15.0 minutes over 18 runs (six corners and temperatures and 12 seeds), wake
+11.6 over 3, supply 2.1, leak 0.3, and the core's ring 2.6 over 6.
+
 The other 80 CPU-minutes of the run of commit 9c3851b are the ring decks of both configurations (18 in the macro's run and
 6 in the core's), the supply, wake and leak decks, the logic bench and the planted faults. The
 conversions cost more than on the core before the redraw, because the new first counter stage
@@ -302,3 +310,36 @@ tolerance stopped at 131 ns with "timestep too small" at the source that gives t
 integration rejected 2.5 times as many time points and cost 46% more. The decks keep their
 settings, so the solver is not a lever either, and the budget of 150 CPU-minutes is still
 missed.
+
+Least cost of the binding rows
+------------------------------
+
+The rows of the specification alone, without the project's own rows, need these whole-macro
+conversions: Tref, 0.7, 0.9, 1.1 ns and 2Tref at every corner for the single-shot and function
+rows, one 2 ns conversion through its re-arm at ss_cold for the rate row, and one 2 ns
+conversion through its re-arm with the logic run on transistors at tt for the power row. The
+table estimates what they cost in the CI run of commit 417c522. Each bench's CPU is taken from
+its decks, and a deck that also holds a conversion for a project row (the chained Tref, the
+2 ns input at ff_hot, the references of rate and power) is counted only for the share of its
+simulated time that the binding conversions take. That share counts each conversion as its
+passes times the loop (4.15, 5.72 and 3.35 ns at tt, ss_cold and ff_hot) plus about 60 ns for the idle count, the five states after it and the
+clock to the next start, and the first 42 ns of a deck for the wake-up.
+
+==========  =======  =========================================  ==================  ==========
+Bench       Corner   Binding conversions                        Decks' CPU (s)      Binding (s)
+==========  =======  =========================================  ==================  ==========
+convert     tt       19, 26, 40, 54 and 61 codes                133, 965, 1341      2200
+convert     ss_cold  9, 15, 28, 42 and 48 codes                 145, 684, 1117      1790
+convert     ff_hot   23, 30, 44, 59 and 66 codes                113, 1107, 2263     2320
+power       tt       117 codes, re-arm, logic on transistors    128, 1094, 739      1960
+rate        ss_cold  103 codes and re-arm                       142, 1505           1050
+==========  =======  =========================================  ==================  ==========
+
+These five benches come to about 9320 CPU-s, 155 CPU-minutes, before the ring decks of the
+resolution and loop rows, the mismatch run, the supply, wake-up and power-down decks and the
+logic bench, which took about 30 minutes of analysis time in the same run. The budget of 150
+CPU-minutes is therefore out of reach with the present macro of 590 MOSFETs, a 20 ps step bound
+that a coarser step would make both slower and less exact, and a logic that needs about 60 ns
+after each count. The budget stays pending. The project's own rows (the chained Tref, the odd
+count, the full-scale codes, the sequence and late cases and the held code) take most of the
+rest of the 322 CPU-minutes.

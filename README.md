@@ -109,43 +109,41 @@ temperature can drift out of the window at the other.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 465bb20 (8 cores,
-66 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every transistor
+The figures below come from one run of `.ci/run` on a fresh clone of commit 417c522 (8 cores,
+58 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every transistor
 figure simulates the drawn core's extracted netlist (capacitance only, fingers merged) with the
-other blocks on their schematics. The macro's run ended `SIGNOFF FAIL` on the `power_code` row,
-which was met on the core before the level tap was widened and now stands in the pending list,
-besides the open model and flow rows. The core's own run ended `SIGNOFF PASS`.
+other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with only the model and
+flow rows open, and the core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 12.57 to 14.79 ps (ring) | met |
-| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 18.2%, 15.96 and 13.27 ps (supply, tt) | met |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0.5 to 0.83 LSB over the three corners (convert) | met |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.46 MS/s (rate, ss_cold) | met |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.44 to 14.44 ps (ring) | met |
+| Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 18.0%, 15.80 and 13.27 ps (supply, tt) | met |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 0.5 LSB over the three corners (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.54 MS/s (rate, ss_cold) | met |
 | Wake-up from enable to ready | at most 50 ns | 29.3 to 34.6 ns (wake) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.423 mW, of which 0.109 mW logic (power, tt) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.421 mW, of which 0.105 mW logic (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
-| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.79 to 6.44 ns (ring) | met |
-| Trim range, r at code 0 and 255 | tt -56.0 and 84.0 ps, ss_cold -87.3 and 115.3 ps, ff_hot -34.7 and 62.7 ps (3.5 sigma of 12 seeds) | tt -75.0 and 99.3 ps, ss_cold -91.5 and 135.5 ps, ff_hot -62.8 and 83.2 ps, worst of both temperatures (ring) | met |
+| Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.78 to 6.44 ns (ring) | met |
+| Trim range, r at code 0 and 255 | tt -56.0 and 84.0 ps, ss_cold -87.3 and 115.3 ps, ff_hot -34.7 and 62.7 ps (3.5 sigma of 12 seeds) | tt -74.7 and 98.6 ps, ss_cold -92.7 and 135.0 ps, ff_hot -63.0 and 83.2 ps, worst of both temperatures (ring) | met |
 | Mean trim step | at most 2 ps | 0.57 to 1.11 ps (ring) | met |
-| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 12.13, 19.35, 15.96 and 13.27 ps (held, supply, tt) | met |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 13.92 to 16.82 ps (ring, tt) | met |
-| Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 codes (convert) | met |
+| Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 12.49, 18.64, 15.80 and 13.27 ps (held, supply, tt) | met |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.50 to 16.03 ps (ring, tt) | met |
+| Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 to 1 code (convert) | met |
 | Late stops flagged | 0 errors | 0 at every corner (late) | met |
-| Full-scale code on the calibrated line | within 1.5 LSB | 0.67 LSB (convert, ff_hot); 1 LSB (rate, ss_cold); 2.33 LSB (power, tt) | missed at tt |
+| Full-scale code on the calibrated line | within 1.5 LSB | 0 LSB (convert, ff_hot); 0.67 LSB (rate, ss_cold); 0 LSB (power, tt) | met |
 | Sequence cases and the trim write during a conversion | 0 errors | 0 (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Model against the ring, code noise | within 10%, at most 0.5 LSB | the model is not built | pending |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 5.8% after the search (ring, tt) | missed (stretch) |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 7.2% after the search (ring, tt) | missed (stretch) |
 | Core area (stretch) | none | 11891 um2 (bounding box of core) | measured |
 
-The power run's 2 ns code was 116 against 118.33 on the line of its references (18 and 61 for
-0.6 and 1.2 ns). One code of the 0.6 ns reference moves that line by 2.33 LSB at 2 ns, and the
-core alone shrinks about 2% more a pass for wide pulses than for narrow ones at tt. Both sign-off
-runs took 302 CPU-minutes by the shell's `times`, against the budget of 150, which stays
-pending (doc/bench_costs.rst).
+The power run converted 2 ns into 117, on the line of its references (19 and 61 for 0.6 and
+1.2 ns). Both sign-off runs took 322 CPU-minutes by the shell's `times`, against the budget of
+150, which stays pending. The conversions that the binding rows need cost more than 150
+CPU-minutes on their own (doc/bench_costs.rst).
 
 ## Benches
 
@@ -219,14 +217,14 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The core's run in the CI run of commit 465bb20 ended `SIGNOFF PASS`:
+count. The core's run in the CI run of commit 417c522 ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 13.77 / 14.80 | 12.57 / 14.00 | 14.19 / 13.99 |
-| Code found | 130 / 122 | 118 / 115 | 134 / 122 |
-| r at code 0 and 255 (ps) | -75.0, 99.3 / -90.5, 127.9 | -91.5, 135.5 / -113.6, 168.7 | -62.8, 83.2 / -74.4, 110.4 |
-| Loop delay at code 0 and 255 (ns) | 3.80, 3.89 / 4.38, 4.49 | 5.67, 5.79 / 6.30, 6.44 | 2.79, 2.86 / 3.31, 3.40 |
+| Resolution after the trim search (ps) | 14.39 / 13.55 | 13.44 / 14.32 | 13.94 / 14.44 |
+| Code found | 131 / 122 | 120 / 116 | 134 / 123 |
+| r at code 0 and 255 (ps) | -74.7, 98.6 / -90.9, 127.5 | -92.7, 135.0 / -114.7, 168.0 | -63.0, 83.2 / -74.3, 109.2 |
+| Loop delay at code 0 and 255 (ns) | 3.80, 3.88 / 4.38, 4.49 | 5.67, 5.78 / 6.30, 6.44 | 2.78, 2.86 / 3.30, 3.40 |
 
 The trim units' loads are 0.34 um long, because per um of width such a load gave about four
 times the shrink of one at 0.15 um while the loop load grows mostly with the width. The core
