@@ -148,21 +148,24 @@ CPU-minutes on their own (doc/bench_costs.rst).
 ## Benches
 
 Each bench prints its figures as `name = value` and its CPU time. Decks feed every input
-and the clock through 50 ohm with 50 ps edges and load each block with its next stage.
+and the clock through 50 ohm with 50 ps edges and load each block with its next stage. The last
+column gives each bench's share of the CI run of commit 417c522: the `cpu_minutes` that a command
+bench prints over its ngspice runs, or for a deck bench the sum of ngspice's analysis time, which
+is wall time on the loaded machine.
 
-| Bench | Circuit | Figures | Corners |
-|---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt |
-| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt |
-| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt |
-| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1, 1.2 (2 at ff) and 0.6 ns in another, each one clock after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner |
-| late | whole macro at code 200, stops 8 and 20 ns after the start and a plain 0.6 ns conversion, chained | over_errors | every corner |
-| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt |
-| rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold |
-| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt |
-| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner |
-| leak | whole macro, en low | idd_na, settling_pct | ff_hot |
-| logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none |
+| Bench | Circuit | Figures | Corners | CPU-minutes in CI |
+|---|---|---|---|---|
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 15.0 (analysis time, 18 runs) |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 2.1 (analysis time) |
+| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 3.93 |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1, 1.2 (2 at ff) and 0.6 ns in another, each one clock after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 46.8, 32.4 and 58.1 |
+| late | whole macro at code 200, stops 8 and 20 ns after the start and a plain 0.6 ns conversion, chained | over_errors | every corner | 14.2 |
+| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt | 21.3 |
+| rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold | 27.4 |
+| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 46.8 |
+| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 11.6 (analysis time) |
+| leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.3 (analysis time) |
+| logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | no ngspice run (Icarus) |
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
