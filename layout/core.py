@@ -622,11 +622,11 @@ def build(path):
         # Take the ring level out at the top edge. Its column to the bottom edge crossed the row and a
         # trim unit on node 21, and its edges, which follow node 42, moved that node's edges.
         if port in TOP_PORTS:
-            d.box(METAL[4], x - 0.12, y - 0.2, x + 0.12, core_top)
-            d.label(4, port, x - 0.12, core_top - 0.5, x + 0.12, core_top)
-            continue
-        d.box(METAL[4], x - 0.12, core_bottom, x + 0.12, y + 0.2)
-        d.label(4, port, x - 0.12, core_bottom, x + 0.12, core_bottom + 0.5)
+            column, pin = (y - 0.2, core_top), (core_top - 0.5, core_top)
+        else:
+            column, pin = (core_bottom, y + 0.2), (core_bottom, core_bottom + 0.5)
+        d.box(METAL[4], x - 0.12, column[0], x + 0.12, column[1])
+        d.label(4, port, x - 0.12, pin[0], x + 0.12, pin[1])
 
     # Local tracks
     for block in placed:
