@@ -10,27 +10,34 @@ module malrit_ctrl (
     input  logic bit1,
     input  logic full,
     input  logic ring_level,
+    input  logic trim_differs,
     output logic arm,
     output logic ready,
     output logic valid,
     output logic latch_en,
     output logic over_d,
+    output logic trim_sample,
     output logic trim_load
 );
 
     // State codes carry arm, ready and latch_en as their top bits, so that
     // these outputs come straight from flip-flops and never glitch. The
     // ring clear, the pulse latch disarm and the output latch all act on
-    // them asynchronously. The clear states step in Gray order.
-    typedef enum logic [4:0] {
-        OFF    = 5'b000_00,
-        ARMED  = 5'b110_00,
-        RUN    = 5'b100_00,
-        LATCH  = 5'b101_00,
-        DONE   = 5'b100_01,
-        CLEAR1 = 5'b000_01,
-        CLEAR2 = 5'b000_11,
-        CLEAR3 = 5'b000_10
+    // them asynchronously. The clear states step in Gray order. ARMING
+    // holds ready low for one clock after arm rises, while the pulse
+    // latch's enables and the ring's clear release settle.
+    typedef enum logic [5:0] {
+        OFF     = 6'b000_000,
+        ARMING  = 6'b100_010,
+        ARMED   = 6'b110_000,
+        RELOAD1 = 6'b100_011,
+        RELOAD2 = 6'b100_111,
+        RUN     = 6'b100_000,
+        LATCH   = 6'b101_000,
+        DONE    = 6'b100_001,
+        CLEAR1  = 6'b000_001,
+        CLEAR2  = 6'b000_011,
+        CLEAR3  = 6'b000_010
     } state_t;
 
     state_t     state;
@@ -45,6 +52,8 @@ module malrit_ctrl (
     logic [1:0] full_sync;
     logic [1:0] level_sync;
     logic       idle;
+    logic [1:0] differs_sync;
+    logic       differs_seen;
 
     // Synchronise the release of reset
     always_ff @(posedge clk or negedge rail_good) begin
@@ -65,6 +74,17 @@ module malrit_ctrl (
     end
 
     assign fired_seen = fired_sync[1];
+
+    // Synchronise the trim comparison. It is asynchronous and may glitch
+    // while the host writes, which costs at most one extra clear.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            differs_sync <= 2'b00;
+        else
+            differs_sync <= {differs_sync[0], trim_differs};
+    end
+
+    assign differs_seen = differs_sync[1];
 
     // Clock the sampling flip-flops in RUN only
     malrit_clock_gate sample_gate (
@@ -115,15 +135,27 @@ module malrit_ctrl (
         if (!rst_n) begin
             state <= OFF;
         end else begin
+            // A trim word that differs from the held one drops ready and
+            // is loaded in a new clear, so every start after ready converts
+            // at the host's code. The latch stays armed for the two clocks
+            // of RELOAD, in which a start that came while ready was still
+            // high reaches fired_seen, and that start is converted.
             case (state)
                 OFF:     state <= CLEAR2;
+                ARMING:  if (differs_seen) state <= RELOAD1;
+                         else state <= ARMED;
                 ARMED:   if (fired_seen) state <= RUN;
+                         else if (differs_seen) state <= RELOAD1;
+                RELOAD1: if (fired_seen) state <= RUN;
+                         else state <= RELOAD2;
+                RELOAD2: if (fired_seen) state <= RUN;
+                         else state <= CLEAR1;
                 RUN:     if (idle || full_sync[1]) state <= LATCH;
                 LATCH:   state <= DONE;
                 DONE:    state <= CLEAR1;
                 CLEAR1:  state <= CLEAR2;
                 CLEAR2:  state <= CLEAR3;
-                CLEAR3:  state <= ARMED;
+                CLEAR3:  state <= ARMING;
                 default: state <= OFF;
             endcase
         end
@@ -135,23 +167,26 @@ module malrit_ctrl (
             valid <= 1'b0;
         else if (state == LATCH)
             valid <= 1'b1;
-        else if (state == ARMED && fired_seen)
+        else if ((state == ARMED || state == RELOAD1 || state == RELOAD2) && fired_seen)
             valid <= 1'b0;
     end
 
-    assign arm      = state[4];
-    assign ready    = state[3];
-    assign latch_en = state[2];
+    assign arm      = state[5];
+    assign ready    = state[4];
+    assign latch_en = state[3];
 
     // Flag a missing stop, a saturated count, or a ring left out of its
     // rest state (a stop after the loop filled, or a stretching pulse)
     assign over_d = !stopped || full || level_sync[1];
 
-    // Load the trim in OFF and CLEAR1 only. The trim latch closes on the
-    // edge that leaves either state, so the ring is cleared for the two
-    // clocks of CLEAR2 and CLEAR3 after the new code reaches the core. The
-    // decode may glitch after a clock edge, but the clock gate samples it
-    // only while clk is low.
+    // Sample the trim pins on the edges that leave LATCH and DONE, or the
+    // two RELOAD states, and load a word on the edge that leaves CLEAR1
+    // only if both samples agree. The ring is then cleared for the two
+    // clocks of CLEAR2 and CLEAR3 after the new code reaches the core. OFF
+    // samples and loads on every clock. The decodes may glitch after a
+    // clock edge, but the clock gates sample them only while clk is low.
+    assign trim_sample = (state == OFF) || (state == LATCH) || (state == DONE)
+                         || (state == RELOAD1) || (state == RELOAD2);
     assign trim_load = (state == OFF) || (state == CLEAR1);
 
 endmodule

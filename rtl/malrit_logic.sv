@@ -20,9 +20,15 @@ module malrit_logic (
 );
 
     logic       full;
+    logic       trim_sample;
     logic       trim_load;
+    logic       sample_clk;
     logic       trim_clk;
+    logic [7:0] trim_first;
+    logic [7:0] trim_second;
     logic [7:0] trim_held;
+    logic       trim_differs;
+    logic       trim_agrees;
 
     malrit_ctrl ctrl (
         .clk       (clk),
@@ -32,11 +38,13 @@ module malrit_logic (
         .bit1      (code_hi[0]),
         .full      (full),
         .ring_level(ring_level),
+        .trim_differs(trim_differs),
         .arm       (arm),
         .ready     (ready),
         .valid     (valid),
         .latch_en  (latch_en),
         .over_d    (over_d),
+        .trim_sample(trim_sample),
         .trim_load (trim_load)
     );
 
@@ -48,17 +56,35 @@ module malrit_logic (
         .full  (full)
     );
 
-    // Clock the trim latch in OFF and CLEAR1 only
+    // Sample the pins twice in a row, so that a host write straddling
+    // a clock edge never loads a mixed word
+    malrit_clock_gate sample_gate (
+        .clk      (clk),
+        .enable   (trim_sample),
+        .gated_clk(sample_clk)
+    );
+
+    always_ff @(posedge sample_clk) begin
+        trim_first  <= trim;
+        trim_second <= trim_first;
+    end
+
+    assign trim_agrees = (trim_first == trim_second);
+
+    // Load the held word from two equal samples, in OFF and CLEAR1 only
     malrit_clock_gate trim_gate (
         .clk      (clk),
-        .enable   (trim_load),
+        .enable   (trim_load && trim_agrees),
         .gated_clk(trim_clk)
     );
 
-    // Latch the trim word. These flip-flops have no reset, because OFF
-    // loads them on every clock before the first arming.
+    // Hold the trim word. These flip-flops have no reset, because OFF
+    // loads them before the first arming.
     always_ff @(posedge trim_clk)
-        trim_held <= trim;
+        trim_held <= trim_first;
+
+    // Compare the pins with the held word
+    assign trim_differs = (trim != trim_held);
 
     // Decode binary low bits and thermometer high bits
     assign sel[3:0] = trim_held[3:0];

@@ -21,10 +21,14 @@ module malrit_analog_model (
     // pulse that fills the loop does
     bit      stands = 1'b0;
 
+    // Latch delay from the start edge to fired
+    realtime fired_ns = 0.1;
+
     realtime last_pass_ns = 0.0;
     int      pass_count = 0;
     int      conversion = 0;
     int      own = 0;
+    bit      stop_enabled = 1'b0;
 
     // Power up unknown until the control disarms the latch
     initial begin
@@ -37,17 +41,24 @@ module malrit_analog_model (
     // Capture the edges while armed, clear on disarm
     always @(posedge start)
         if (arm === 1'b1)
-            fired <= 1'b1;
+            fired <= #(fired_ns) 1'b1;
 
-    always @(posedge stop)
-        if (arm === 1'b1 && fired === 1'b1)
+    // Enable the stop once it is seen low while armed, and accept it from
+    // the start edge on, so a stop before fired rises still ends the pulse
+    always @(arm, stop)
+        if (arm === 1'b1 && stop === 1'b0)
+            stop_enabled = 1'b1;
+
+    always @(posedge stop, posedge fired)
+        if (arm === 1'b1 && fired === 1'b1 && stop === 1'b1 && stop_enabled)
             stopped <= 1'b1;
 
     // Wait on levels, not edges, so that a reset at time zero is not missed
     always begin
         wait (arm === 1'b0);
-        fired   <= 1'b0;
-        stopped <= 1'b0;
+        fired        <= 1'b0;
+        stopped      <= 1'b0;
+        stop_enabled = 1'b0;
         @(arm);
     end
 

@@ -28,7 +28,8 @@ module malrit_logic_tb;
     realtime latch_rise = -1.0, latch_fall = -1.0;
     realtime fired_rise = -1.0, ready_fall = -1.0;
     realtime rail_fall = -1.0, valid_rise = -1.0;
-    realtime sel_change = -1.0;
+    realtime sel_change = -1.0, trim_write = -1.0;
+    int reloads = 0;
 
     // Trim word at the last four clock edges, newest first
     realtime edge_at[4] = '{-1.0, -1.0, -1.0, -1.0};
@@ -108,6 +109,8 @@ module malrit_logic_tb;
         trim_at[0] = trim;
     end
 
+    always @(trim) trim_write = $realtime;
+
     // Check that sel never moves while the ring is armed
     always @(sel) begin
         sel_change = $realtime;
@@ -115,39 +118,56 @@ module malrit_logic_tb;
             check(1'b0, $sformatf("sel changed to %h while armed", sel));
     end
 
-    // Check that the ring is armed with the code latched two clocks before,
-    // at the end of OFF or CLEAR1, and cleared for two clocks after sel moved
-    always @(posedge arm) begin
-        int found;
-        found = -1;
-        for (int i = 3; i >= 0; i--)
-            if (near(edge_at[i], $realtime - 2 * PERIOD))
-                found = i;
-        check(found >= 0 && sel === decode(trim_at[found]),
-              $sformatf("sel %h at arming, expected %h from trim %0d", sel,
-                        decode(found >= 0 ? trim_at[found] : 8'd0), found >= 0 ? trim_at[found] : 0));
-        check($realtime - sel_change > 2 * PERIOD - SLACK,
-              $sformatf("arm rose %0.3f ns after sel changed", $realtime - sel_change));
+    // Check, once the decode has settled half a clock after an edge, that
+    // sel holds only a word that stood on the pins at two edges in a row
+    logic [18:0] sel_settled;
+
+    always @(negedge clk) begin
+        bit stood;
+        if (sel !== sel_settled && !$isunknown(sel)) begin
+            stood = 1'b0;
+            for (int i = 0; i < 3; i++)
+                if (edge_at[i + 1] >= 0.0 && trim_at[i] === trim_at[i + 1] && sel === decode(trim_at[i]))
+                    stood = 1'b1;
+            check(stood, $sformatf("sel %h is no word that stood at two clock edges", sel));
+        end
+        sel_settled = sel;
     end
 
-    // Check that ready rises with arm and only in ARMED
+    // Check that the ring is cleared for two clocks after sel moved
+    always @(posedge arm)
+        check($realtime - sel_change > 2 * PERIOD - SLACK,
+              $sformatf("arm rose %0.3f ns after sel changed", $realtime - sel_change));
+
+    // Check that ready rises one clock after arm, only in ARMED, and with
+    // the code on the pins whenever they stood still for four clocks
     always @(posedge ready) begin
         #SLACK;
-        check(arm === 1'b1 && near(arm_rise, $realtime - SLACK),
-              "ready rose without arm rising");
+        check(arm === 1'b1 && near(arm_rise, $realtime - SLACK - PERIOD),
+              $sformatf("ready rose %0.3f ns after arm", $realtime - SLACK - arm_rise));
+        if ($realtime - trim_write > 4 * PERIOD)
+            check(sel === decode(trim), $sformatf("ready rose with sel %h, trim %0d", sel, trim));
     end
 
     always @(ready, latch_en, arm)
         if (ready === 1'b1 && (latch_en !== 1'b0 || arm !== 1'b1))
             check(1'b0, "ready high outside ARMED");
 
-    // Check that ready falls two to three clocks after the start
+    // Check that ready falls two to three clocks after the start, or
+    // within three clocks of a trim write
     always @(negedge ready) begin
+        bit started, written;
         ready_fall = $realtime;
-        if (rail_good === 1'b1)
-            check(fired_rise >= 0.0 && $realtime - fired_rise > 2 * PERIOD - SLACK
-                  && $realtime - fired_rise < 3 * PERIOD + SLACK,
-                  $sformatf("ready fell %0.3f ns after fired", $realtime - fired_rise));
+        started = fired_rise >= 0.0 && $realtime - fired_rise > 2 * PERIOD - SLACK
+                  && $realtime - fired_rise < 3 * PERIOD + SLACK;
+        written = trim_write >= 0.0 && $realtime - trim_write < 3 * PERIOD + SLACK;
+        if (rail_good === 1'b1) begin
+            check(started || written,
+                  $sformatf("ready fell %0.3f ns after fired and %0.3f ns after a trim write",
+                            $realtime - fired_rise, $realtime - trim_write));
+            if (!started)
+                reloads++;
+        end
     end
 
     // Check that the latch is open for exactly one clock
@@ -165,19 +185,24 @@ module malrit_logic_tb;
               "valid rose without the latch closing");
     end
 
-    // Check that valid falls with ready, after the next start
+    // Check that valid falls after the next start, with ready or at most
+    // two clocks after it in a reload
     always @(negedge valid) begin
         #SLACK;
         if (rail_good === 1'b1)
-            check(fired === 1'b1 && near(ready_fall, $realtime - SLACK),
+            check(fired === 1'b1 && ready === 1'b0 && $realtime - SLACK - ready_fall > -SLACK
+                  && $realtime - SLACK - ready_fall < 2 * PERIOD + SLACK,
                   "valid fell without a start");
     end
 
-    // Check that the clear follows the latch by one clock and lasts three
+    // Check that the clear follows the latch, or a trim reload, by one
+    // clock and lasts three
     always @(negedge arm) begin
         #SLACK;
         if (rail_good === 1'b1)
-            check(near(latch_fall, $realtime - SLACK - PERIOD),
+            check(near(latch_fall, $realtime - SLACK - PERIOD)
+                  || near(ready_fall, $realtime - SLACK - 2 * PERIOD)
+                  || near(arm_rise, $realtime - SLACK - 3 * PERIOD),
                   $sformatf("arm fell %0.3f ns after the latch closed",
                             $realtime - SLACK - latch_fall));
     end
@@ -203,8 +228,44 @@ module malrit_logic_tb;
         rail_good = 1'b1;
         rise = $realtime;
         @(posedge ready);
-        check($realtime - rise > 4 * PERIOD && $realtime - rise < 5 * PERIOD + SLACK,
+        check($realtime - rise > 5 * PERIOD && $realtime - rise < 6 * PERIOD + SLACK,
               $sformatf("ready %0.3f ns after rail_good", $realtime - rise));
+    endtask
+
+    // Write a word in two parts around one trim sampling edge, in the
+    // conversion's DONE state or in a reload, and check that the macro arms
+    // with the new word. Any mixed word that reaches sel fails the sel check.
+    task automatic trim_tear(input logic [7:0] from, input logic [7:0] to, input bit in_reload,
+                             input realtime offset);
+        if (trim !== from) begin
+            trim = from;
+            @(posedge ready);
+        end
+        wait (ready === 1'b1);
+        if (in_reload) begin
+            // force a reload with a one-bit change, then tear the next word
+            trim = from ^ 8'h01;
+            @(negedge ready);
+            trim = from;
+            @(posedge clk);
+        end else begin
+            fork
+                convert(4, 4.0, 1.3, 1'b1, 4, 1'b0);
+                @(negedge latch_en);
+            join_any
+        end
+        @(negedge clk);
+        #(PERIOD / 2 + offset);
+        trim[6:0] = to[6:0];
+        @(posedge clk);
+        #(PERIOD / 4);
+        trim[7] = to[7];
+        wait fork;
+        disable fork;
+        wait (ready === 1'b1);
+        #SLACK;
+        check(sel === decode(to), $sformatf("sel %h after a torn write from %0d to %0d (offset %0.3f ns)",
+                                            sel, from, to, offset));
     endtask
 
     // Run one conversion and check its code
@@ -292,6 +353,9 @@ module malrit_logic_tb;
     const realtime late_stops[4] = '{4.0, 8.0, 20.0, 35.0};
     const realtime late_loops[4] = '{3.0, 4.0, 6.5, 2.6};
     const int stretched[2] = '{450, 301};
+    const realtime write_phases[4] = '{0.2, 1.4, 2.6, 4.9};
+    const realtime race_delays[4] = '{0.2, 1.3, 4.0, 9.0};
+    const realtime straddles[3] = '{-0.02, 0.0, 0.02};
 
     initial begin
         $display("power-up");
@@ -303,6 +367,11 @@ module malrit_logic_tb;
             convert(n, 4.0, 1.3, 1'b1, n, 1'b0);
             convert(n, 6.5, 3.9, 1'b1, n, 1'b0);
         end
+
+        $display("stops before fired rises");
+        convert(0, 4.0, 1.3, 1'b1, 0, 1'b0, 1'b0, 0.05);
+        convert(0, 6.5, 3.1, 1'b1, 0, 1'b0, 1'b0, 0.0);
+        convert(1, 4.0, 0.4, 1'b1, 1, 1'b0, 1'b0, 0.15);
 
         $display("larger codes");
         convert(0, 4.0, 2.2, 1'b1, 0, 1'b0);
@@ -340,9 +409,9 @@ module malrit_logic_tb;
                 check(sel === decode(8'd147), "trim reached sel before the end of CLEAR1");
             end
         join
-        @(posedge arm);
+        @(posedge ready);
         #SLACK;
-        check(sel === decode(8'd0), $sformatf("sel %h after the clear, expected code 0", sel));
+        check(sel === decode(8'd0), $sformatf("sel %h at ready, expected code 0", sel));
 
         $display("trim change after the trim latch closes");
         fork
@@ -356,10 +425,51 @@ module malrit_logic_tb;
                 check(sel === decode(8'd0), "a trim change in CLEAR2 reached sel");
             end
         join
-        convert(3, 4.0, 1.3, 1'b1, 3, 1'b0);
-        @(posedge arm);
+        @(posedge ready);
         #SLACK;
-        check(sel === decode(8'd147), "code 147 not loaded in the next clear");
+        check(sel === decode(8'd147), "code 147 not loaded before ready");
+
+        $display("trim writes while armed and idle");
+        foreach (write_phases[i]) begin : armed_write
+            logic [7:0] code;
+            int earlier;
+            realtime written;
+            code = 8'(37 * i + 11);
+            wait (ready === 1'b1);
+            earlier = reloads;
+            #(2 * PERIOD + write_phases[i]);
+            trim = code;
+            written = $realtime;
+            @(negedge ready);
+            check($realtime - written < 3 * PERIOD + SLACK,
+                  $sformatf("ready fell %0.3f ns after the trim write", $realtime - written));
+            @(posedge ready);
+            #SLACK;
+            check(reloads == earlier + 1 && sel === decode(code),
+                  $sformatf("after a write of %0d in ARMED, sel %h and %0d reloads at ready",
+                            code, sel, reloads - earlier));
+            convert(6, 4.0, 1.3, 1'b1, 6, 1'b0);
+        end
+
+        $display("trim writes that straddle a sampling edge");
+        foreach (straddles[i]) begin
+            trim_tear(8'd127, 8'd128, 1'b0, straddles[i]);
+            trim_tear(8'd128, 8'd127, 1'b1, straddles[i]);
+        end
+
+        $display("starts racing a trim write");
+        foreach (write_phases[i]) begin : racing_start
+            logic [7:0] code;
+            code = 8'(29 * i + 3);
+            wait (ready === 1'b1);
+            @(posedge clk);
+            #(write_phases[i]);
+            trim = code;
+            convert(7, 4.0, race_delays[i], 1'b1, 7, 1'b0);
+            wait (ready === 1'b1);
+            #SLACK;
+            check(sel === decode(code), $sformatf("sel %h after a start raced the write of %0d", sel, code));
+        end
 
         $display("bit 1 every 11 to 13 ns at several clock phases");
         foreach (loops[i])
