@@ -4,7 +4,7 @@
 import os
 import sys
 
-from macro import (PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
+from macro import (FOLLOW_DELAY, PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
                    reads, report_cpu, run_all)
 
 sys.path.insert(0, str(ROOT))
@@ -33,6 +33,8 @@ HELD = 250e-9
 # a host write 3 ns after the start, while ready is still high, moves the trim to a far code
 NEW_TRIM = 255
 TRIM_WRITE = 3e-9
+# a second write, back to the sequence code, 20 ns after ready while the macro is armed and idle
+ARMED_WRITE = 20e-9
 
 
 def intervals(process):
@@ -76,15 +78,27 @@ def sequence_cases(process, vdd):
         f"meas tran valid_low min v(valid) from=$&valid_1 to={held.stop_at - 1e-9:.6g}",
     ]
 
-    trim_change = chain("trim_change", [interval, interval], process, start=T_START)
+    # Three conversions: a write during the first, which the second must use, then a write back
+    # while armed and idle, which drops ready and must reach the third. The write back adds a
+    # rise of ready, so the third starts on the fourth.
+    trim_change = chain("trim_change", [interval] * 3, process)
     trim_change.trim = SEQUENCE_TRIM
-    trim_change.trim_change = (T_START + TRIM_WRITE, NEW_TRIM)
+    trim_change.trim_writes = [(1, FOLLOW_DELAY + TRIM_WRITE, NEW_TRIM), (3, ARMED_WRITE, SEQUENCE_TRIM)]
+    trim_change.follow_ready = [1, 2, 4]
+    trim_change.stop_at += 2 * ARMED_WRITE + 80e-9
     moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
-    trim_change.extra_saves = [f"v(trim_{moved})"]
+    trim_change.extra_saves = [f"v(trim_{moved})", "v(start)"]
     trim_change.extra_measures = [
+        f"meas tran first_start when v(start)={threshold} rise=1",
         f"meas tran trim_moved when v(trim_{moved})={threshold} cross=1",
         "meas tran ready_at_write find v(ready) at=$&trim_moved",
         f"meas tran rearmed when v(ready)={threshold} rise=2",
+        f"meas tran trim_back when v(trim_{moved})={threshold} cross=2",
+        "meas tran ready_at_write_back find v(ready) at=$&trim_back",
+        f"meas tran ready_third when v(ready)={threshold} rise=3",
+        f"meas tran ready_dropped when v(ready)={threshold} fall=3",
+        f"meas tran ready_fourth when v(ready)={threshold} rise=4",
+        f"meas tran third_start when v(start)={threshold} rise=3",
     ]
     plain_new = conversion("plain_new_trim", interval, process)
     plain_new.trim = NEW_TRIM
@@ -197,18 +211,31 @@ def sequence(process, vdd, jobs):
     print(f"held_inputs_false_starts = {int(held['valid_low'] < vdd / 2) + held_over}")
 
     # check that the trim moved during the first conversion, before its result was latched
-    written = parse_figures(done["trim_change"][1], ["trim_moved", "ready_at_write", "valid_1", "rearmed"])
-    if not T_START < written["trim_moved"] < written["valid_1"] < written["rearmed"]:
+    written = parse_figures(done["trim_change"][1], [
+        "first_start", "trim_moved", "ready_at_write", "valid_1", "rearmed", "trim_back", "ready_at_write_back",
+        "ready_third", "ready_dropped", "ready_fourth", "third_start"])
+    if not written["first_start"] < written["trim_moved"] < written["valid_1"] < written["rearmed"]:
         raise SystemExit("error: the trim write did not come during the first conversion")
-    (before_code, before_over), (after_code, after_over) = result("trim_change", 0), result("trim_change", 1)
+
+    # check that the write back came while armed and idle, and dropped ready before the third start
+    if not (written["ready_third"] < written["trim_back"] < written["ready_dropped"] < written["ready_fourth"]
+            < written["third_start"]) or written["ready_at_write_back"] < vdd / 2:
+        raise SystemExit("error: the write back did not come while the macro was armed, "
+                         "or ready did not fall and rise again before the third start")
+    (before_code, before_over), (after_code, after_over), (back_code, back_over) = (
+        result("trim_change", read) for read in range(3))
     new_code, new_over = result("plain_new_trim")
     print(f"code_trim_write_first = {before_code}")
     print(f"code_trim_write_second = {after_code}")
+    print(f"code_trim_write_armed = {back_code}")
     print(f"code_plain_new_trim = {new_code}")
-    print(f"trim_write_after_start_ns = {(written['trim_moved'] - T_START) * 1e9:.3g}")
+    print(f"trim_write_after_start_ns = {(written['trim_moved'] - written['first_start']) * 1e9:.3g}")
     print(f"ready_at_trim_write_v = {written['ready_at_write']:.3g}")
+    print(f"armed_write_to_ready_fall_ns = {(written['ready_dropped'] - written['trim_back']) * 1e9:.3g}")
+    print(f"armed_write_to_ready_ns = {(written['ready_fourth'] - written['trim_back']) * 1e9:.3g}")
     print(f"trim_change_code_error = {abs(before_code - reference) + abs(after_code - new_code)}")
-    print(f"trim_change_flags = {before_over + after_over + new_over}")
+    print(f"trim_armed_code_error = {abs(back_code - reference)}")
+    print(f"trim_change_flags = {before_over + after_over + back_over + new_over}")
 
 
 def main():

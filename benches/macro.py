@@ -33,8 +33,8 @@ OUTPUT_LOAD = "5f"
 # first start of a case with fixed edges, one clock after ready at the slowest corner
 T_START = 42e-9
 PULSE = 0.5e-9
-# a chained start comes one clock after ready, as a host on the same clock would give it
-FOLLOW_DELAY = 5e-9
+# a chained start comes right after ready rises, as a host that polls ready would give it
+FOLLOW_DELAY = 0.1e-9
 
 # bits of the pass counter, which must hold the longest conversion's passes
 PASS_BITS = 10
@@ -66,6 +66,10 @@ class Case:
     idle_after: float = 0.0
     trim: int = DEFAULT_TRIM
     trim_change: tuple = None
+    # (rise of ready, delay after it, code): host writes timed from ready
+    trim_writes: list = field(default_factory=list)
+    # rise of ready that starts each followed conversion, where a write adds a rise
+    follow_ready: list = None
     count_passes: bool = False
 
 
@@ -160,6 +164,8 @@ def deck(case, process, vdd, header, netlist):
         f"rstop stop_src stop {SOURCE_OHMS}",
     ]
     lines += trim_sources(case, vdd, tstop)
+    if case.trim_writes and not case.follow:
+        raise SystemExit(f"error: {case.name}: trim writes timed from ready need a chained deck")
     lines += [
         "",
         "xdut vdd vss en clk start stop ready valid " + " ".join(OUTPUTS[:10]) + " over "
@@ -214,6 +220,8 @@ def deck(case, process, vdd, header, netlist):
 
 def trim_sources(case, vdd, tstop):
     """Trim pins through 50 ohm, from DC, or from PWL for the bits that a code change moves."""
+    if case.trim_writes:
+        return timed_trim_sources(case, vdd)
     at, code = case.trim_change or (tstop, case.trim)
     lines = [f"* trim code {case.trim}" + (f", then {code} from {at * 1e9:.4g} ns" if code != case.trim else "")]
     for bit, pin in enumerate(TRIM_PINS):
@@ -224,6 +232,24 @@ def trim_sources(case, vdd, tstop):
                          f"{at + EDGE:.6g} {new:.6g} {tstop:.6g} {new:.6g})")
         else:
             lines.append(f"v{pin} {pin}_src 0 {level:.6g}")
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+    return lines
+
+
+def timed_trim_sources(case, vdd):
+    """Trim pins through 50 ohm, each bit stepped by the writes that move it."""
+    codes = [case.trim] + [code for _, _, code in case.trim_writes]
+    lines = ["* trim code " + ", then ".join(str(code) for code in codes) + ", each write timed from ready"]
+    for bit, pin in enumerate(TRIM_PINS):
+        levels = [code >> bit & 1 for code in codes]
+        terms = [f"{vdd * levels[0]:.6g}"]
+        for write, (before, after) in enumerate(zip(levels, levels[1:]), 1):
+            if after != before:
+                terms.append(f"{after - before:+d} * v(trim_write_{write})")
+        if len(terms) == 1:
+            lines.append(f"v{pin} {pin}_src 0 {terms[0]}")
+        else:
+            lines.append(f"b{pin} {pin}_src 0 v = " + " ".join(terms))
         lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
     return lines
 
@@ -241,8 +267,12 @@ def counters(case):
     ]
     # a case without fixed edges starts its first conversion after the first ready
     first_ready = 2 if case.starts else 1
+    follow_ready = case.follow_ready or [index + first_ready - 1 for index in range(1, len(case.follow) + 1)]
+    if len(follow_ready) != len(case.follow):
+        raise SystemExit(f"error: {case.name}: {len(follow_ready)} rises of ready for {len(case.follow)} conversions")
+    rises = max([2] + follow_ready + [rise for rise, _, _ in case.trim_writes])
     last = "d_high"
-    for count in range(1, max(2, len(case.follow) + first_ready) + 1):
+    for count in range(1, rises + 1):
         lines.append(f"aready_{count} {last} d_ready NULL NULL d_ready_{count} NULL edge_flop")
         last = f"d_ready_{count}"
     last = "d_high"
@@ -256,12 +286,23 @@ def counters(case):
         last = "d_idle"
     lines.append(f"adone [{last}] [done] edge_out")
 
+    if case.trim_writes:
+        lines += ["", "* host writes of the trim, each a set time after a rise of ready"]
+        for write, (rise, delay, _) in enumerate(case.trim_writes, 1):
+            lines += [
+                f"atrim_at_{write} d_ready_{rise} d_trim_write_{write} edge_trim_{write}",
+                f".model edge_trim_{write} d_buffer rise_delay={delay:.6g} fall_delay={delay:.6g}",
+            ]
+        writes = " ".join(f"d_trim_write_{write}" for write in range(1, len(case.trim_writes) + 1))
+        pins = " ".join(f"trim_write_{write}" for write in range(1, len(case.trim_writes) + 1))
+        lines.append(f"atrim_out [{writes}] [{pins}] edge_out")
+
     if case.follow:
         lines += ["", "* conversions that follow each re-arm"]
         for index, interval in enumerate(case.follow, 1):
             # the stop leaves the interval after the start through two equal paths
             lines += [
-                f"await_{index} d_ready_{index + first_ready - 1} d_go_{index} edge_wait",
+                f"await_{index} d_ready_{follow_ready[index - 1]} d_go_{index} edge_wait",
                 f"astart_late_{index} d_go_{index} d_start_late_{index} edge_pulse",
                 f"astart_end_{index} d_start_late_{index} d_start_end_{index} edge_not",
                 f"astart_{index} [d_go_{index} d_start_end_{index}] d_start_{index} edge_and",
