@@ -4,7 +4,7 @@
 import os
 import sys
 
-from macro import (FOLLOW_DELAY, PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
+from macro import (DEFAULT_TRIM, FOLLOW_DELAY, PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
                    reads, report_cpu, run_all)
 
 sys.path.insert(0, str(ROOT))
@@ -33,8 +33,11 @@ HELD = 250e-9
 # a host write 3 ns after the start, while ready is still high, moves the trim to a far code
 NEW_TRIM = 255
 TRIM_WRITE = 3e-9
-# a second write, back to the sequence code, 20 ns after ready while the macro is armed and idle
+# A second write, 20 ns after ready while the macro is armed and idle, goes to the default code,
+# where Tref reads about four times the code of 255, and two Tref conversions follow it.
 ARMED_WRITE = 20e-9
+ARMED_TRIM = DEFAULT_TRIM
+REFERENCE = 0.6e-9
 
 
 def intervals(process):
@@ -78,14 +81,14 @@ def sequence_cases(process, vdd):
         f"meas tran valid_low min v(valid) from=$&valid_1 to={held.stop_at - 1e-9:.6g}",
     ]
 
-    # Three conversions: a write during the first, which the second must use, then a write back
-    # while armed and idle, which drops ready and must reach the third. The write back adds a
-    # rise of ready, so the third starts on the fourth.
-    trim_change = chain("trim_change", [interval] * 3, process)
+    # A write during the first conversion, which the second must use, then a write while armed and
+    # idle, which drops ready and must reach the third, the same code as the fourth. The second
+    # write adds a rise of ready, so the third starts on the fourth rise.
+    trim_change = chain("trim_change", [interval, interval, REFERENCE, REFERENCE], process)
     trim_change.trim = SEQUENCE_TRIM
-    trim_change.trim_writes = [(1, FOLLOW_DELAY + TRIM_WRITE, NEW_TRIM), (3, ARMED_WRITE, SEQUENCE_TRIM)]
-    trim_change.follow_ready = [1, 2, 4]
-    trim_change.stop_at += 2 * ARMED_WRITE + 80e-9
+    trim_change.trim_writes = [(1, FOLLOW_DELAY + TRIM_WRITE, NEW_TRIM), (3, ARMED_WRITE, ARMED_TRIM)]
+    trim_change.follow_ready = [1, 2, 4, 5]
+    trim_change.stop_at += ARMED_WRITE + 80e-9
     moved = next(bit for bit in range(8) if (NEW_TRIM ^ trim_change.trim) >> bit & 1)
     trim_change.extra_saves = [f"v(trim_{moved})", "v(start)"]
     trim_change.extra_measures = [
@@ -222,20 +225,21 @@ def sequence(process, vdd, jobs):
             < written["third_start"]) or written["ready_at_write_back"] < vdd / 2:
         raise SystemExit("error: the write back did not come while the macro was armed, "
                          "or ready did not fall and rise again before the third start")
-    (before_code, before_over), (after_code, after_over), (back_code, back_over) = (
-        result("trim_change", read) for read in range(3))
+    (before_code, before_over), (after_code, after_over), (armed_code, armed_over), (plain_code, plain_over) = (
+        result("trim_change", read) for read in range(4))
     new_code, new_over = result("plain_new_trim")
     print(f"code_trim_write_first = {before_code}")
     print(f"code_trim_write_second = {after_code}")
-    print(f"code_trim_write_armed = {back_code}")
+    print(f"code_trim_write_armed = {armed_code}")
+    print(f"code_trim_write_armed_plain = {plain_code}")
     print(f"code_plain_new_trim = {new_code}")
     print(f"trim_write_after_start_ns = {(written['trim_moved'] - written['first_start']) * 1e9:.3g}")
     print(f"ready_at_trim_write_v = {written['ready_at_write']:.3g}")
     print(f"armed_write_to_ready_fall_ns = {(written['ready_dropped'] - written['trim_back']) * 1e9:.3g}")
     print(f"armed_write_to_ready_ns = {(written['ready_fourth'] - written['trim_back']) * 1e9:.3g}")
     print(f"trim_change_code_error = {abs(before_code - reference) + abs(after_code - new_code)}")
-    print(f"trim_armed_code_error = {abs(back_code - reference)}")
-    print(f"trim_change_flags = {before_over + after_over + back_over + new_over}")
+    print(f"trim_armed_code_error = {abs(armed_code - plain_code)}")
+    print(f"trim_change_flags = {before_over + after_over + armed_over + plain_over + new_over}")
 
 
 def main():
