@@ -22,6 +22,8 @@ LOGIC = {
 # trim code on the macro's pins, about 14 ps at tt on the nominal die
 DEFAULT_TRIM = 128
 TRIM_PINS = [f"trim_{bit}" for bit in range(8)]
+# the ring bench's line that sets the target of its trim search
+TARGET_LINE = re.compile(r"^set target_ps = \S+$", re.M)
 
 
 OUTPUTS = [f"code_{bit}" for bit in range(10)] + ["over", "ready", "valid"]
@@ -400,18 +402,26 @@ def core_deck(header, netlist, bench, title=None):
     return re.sub(r"xcore\.xring\.(n\d+)\b", lambda node: "xcore." + probe(netlist, "xring." + node[1]), text)
 
 
-def find_trim():
-    """Trim code for 14 ps on the core alone, by the ring bench's own search."""
+def find_trim(target_ps=14):
+    """Trim code for the target shrink on the core alone, by the ring bench's own search."""
     _, _, header, netlist = corner()
-    text = core_deck(header, netlist, (ROOT / "benches/ring.sp").read_text())
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro")) / "trim_search"
+    bench = (ROOT / "benches/ring.sp").read_text()
+    bench, count = TARGET_LINE.subn(f"set target_ps = {target_ps:g}", bench)
+    if count != 1:
+        raise SystemExit(f"error: benches/ring.sp has {count} lines 'set target_ps = ...', expected one")
+    text = core_deck(header, netlist, bench)
+
+    # a search for another target keeps its own folder and figure names
+    suffix = "" if target_ps == 14 else f"_{target_ps:g}ps".replace(".", "p")
+    name = "trim_search" + suffix
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/macro")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "trim_search.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    log, cpu = spice("trim_search", path, folder)
-    found = parse_figures(log, ["trim_code", "resolution_ps"])
-    print(f"trim search: code {found['trim_code']:.0f}, {found['resolution_ps']:.4g} ps on the core, "
-          f"done in {cpu:.0f} CPU s", flush=True)
-    print(f"trim_code = {found['trim_code']:.0f}")
-    print(f"trim_search_ps = {found['resolution_ps']:.4g}")
+    log, cpu = spice(name, path, folder)
+    found = parse_figures(log, ["trim_code", "resolution_ps", "trim_residual_steps"])
+    print(f"trim search for {target_ps:g} ps: code {found['trim_code']:.0f}, {found['resolution_ps']:.4g} ps "
+          f"on the core ({found['trim_residual_steps']:.2f} steps off), done in {cpu:.0f} CPU s", flush=True)
+    print(f"trim_code{suffix} = {found['trim_code']:.0f}")
+    print(f"trim_search{suffix}_ps = {found['resolution_ps']:.4g}")
     return int(round(found["trim_code"]))

@@ -71,8 +71,11 @@ xload2 ring_level_load ring_level vddv vss sg13g2_inv_1
 
 .control
 set num_threads=1
+* target of the trim search in ps, a line that benches/macro.py rewrites for other targets
+set target_ps = 14
 save v(xcore.xring.n16) v(vddv)
-* trim search: r at both extreme codes, the code for 14 ps between them, then that code
+
+* r and loop delay at code 0
 alterparam code = 0
 reset
 tran 20p 70n 0 20p
@@ -89,6 +92,7 @@ set loop_low_s = "$&loop_low"
 let tstop = (13 + 8 * loop_low) * 1e-9
 set tstop_s = "$&tstop"
 
+* r and loop delay at code 255
 alterparam code = 255
 reset
 tran 20p $tstop_s 0 20p
@@ -102,39 +106,87 @@ let loop_high = (arrival_b - arrival_a) / 6 * 1e9
 set r_high_s = "$&r_high"
 set loop_high_s = "$&loop_high"
 
+* first code, on the line through codes 0 and 255
+let target = $target_ps
 let r_low = $r_low_s
 let r_high = $r_high_s
-let found = floor(255 * (14 - r_low) / (r_high - r_low) + 0.5)
-if found < 0
-  let found = 0
+let first = floor(255 * (target - r_low) / (r_high - r_low) + 0.5)
+if first lt 0
+  let first = 0
 end
-if found > 255
-  let found = 255
+if first gt 255
+  let first = 255
 end
-set found_s = "$&found"
-alterparam code = $found_s
+set first_s = "$&first"
+alterparam code = $first_s
 reset
 tran 20p $tstop_s 0 20p
 let th = v(vddv)[0] / 2
 meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
 meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
-meas tran arrival_a when v(xcore.xring.n16)=$&th rise=2
-meas tran arrival_b when v(xcore.xring.n16)=$&th rise=8
-let r_found = (width_a - width_b) / 6 * 1e12
-let loop_found = (arrival_b - arrival_a) / 6 * 1e9
-set r_found_s = "$&r_found"
-set loop_found_s = "$&loop_found"
+let r_first = (width_a - width_b) / 6 * 1e12
+set r_first_s = "$&r_first"
 
+* second code, on the line through the first code and the end across the target from it
+* r is not straight in the code, and on a mismatch seed the first code can miss the target by
+* nearly three trim steps. No run is spent when the second code equals the first.
+let target = $target_ps
+let first = $first_s
+let r_first = $r_first_s
+let end_code = 255
+let r_end = $r_high_s
+if r_first gt target
+  let end_code = 0
+  let r_end = $r_low_s
+end
+let second = first
+if end_code ne first
+  if r_end ne r_first
+    let second = floor(first + (end_code - first) * (target - r_first) / (r_end - r_first) + 0.5)
+  end
+end
+if second lt 0
+  let second = 0
+end
+if second gt 255
+  let second = 255
+end
+set second_s = "$&second"
+set r_second_s = "$r_first_s"
+if second ne first
+  alterparam code = $second_s
+  reset
+  tran 20p $tstop_s 0 20p
+  let th = v(vddv)[0] / 2
+  meas tran width_a trig v(xcore.xring.n16) val=$&th rise=2 targ v(xcore.xring.n16) val=$&th fall=2
+  meas tran width_b trig v(xcore.xring.n16) val=$&th rise=8 targ v(xcore.xring.n16) val=$&th fall=8
+  let r_second = (width_a - width_b) / 6 * 1e12
+  set r_second_s = "$&r_second"
+end
 
 * earlier plots' vectors are out of scope, so the values come back from variables
-let resolution_ps = $r_found_s
-let trim_code = $found_s
+let resolution_first_ps = $r_first_s
+let trim_first_code = $first_s
+let resolution_second_ps = $r_second_s
+let trim_second_code = $second_s
+
+* keep the nearer of the two codes
+* The step of a single code can differ from the mean step by a third or more, so the second
+* code can land further from the target than the first.
+let resolution_ps = resolution_second_ps
+let trim_code = trim_second_code
+if abs(resolution_first_ps - $target_ps) lt abs(resolution_second_ps - $target_ps)
+  let resolution_ps = resolution_first_ps
+  let trim_code = trim_first_code
+end
 let trim_low_ps = $r_low_s
 let trim_high_ps = $r_high_s
 let trim_step_ps = (trim_high_ps - trim_low_ps) / 255
+let trim_residual_steps = abs(resolution_ps - $target_ps) / trim_step_ps
 * r at the default code 128, interpolated between codes 0 and 255, not simulated
 let untrimmed_interpolated_ps = trim_low_ps + (trim_high_ps - trim_low_ps) * 128 / 255
 print resolution_ps trim_code trim_low_ps trim_high_ps trim_step_ps untrimmed_interpolated_ps
+print resolution_first_ps trim_first_code resolution_second_ps trim_second_code trim_residual_steps
 let loop_ns = $loop_low_s
 print loop_ns
 let loop_ns = $loop_high_s
