@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 SAMPLES = 12
-FIGURES = ["untrimmed_interpolated_ps", "resolution_ps", "trim_code"]
+FIGURES = ["untrimmed_interpolated_ps", "resolution_ps", "trim_code", "trim_residual_steps"]
 
 
 def main():
@@ -34,6 +34,8 @@ def main():
           f"{min(untrimmed):.2f} to {max(untrimmed):.2f} ps")
     print(f"{corner}: after each seed's own search: {min(trimmed):.2f} to {max(trimmed):.2f} ps, codes "
           f"{', '.join(str(int(row['trim_code'])) for row in rows)}")
+    print(f"{corner}: landed at most {max(row['trim_residual_steps'] for row in rows):.2f} mean trim steps "
+          f"from the target")
 
 
 if __name__ == "__main__":
