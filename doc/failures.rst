@@ -401,3 +401,20 @@ Gear integration it ran to its end in 777 s and gave 71.7 pC from the start to t
 35.5 uA armed, against 73.2 pC and 37.9 uA of the trapezoidal deck of the CI run of commit
 465bb20, which had 116 passes. The logic deck now uses Gear integration, and the power bench at
 tt, whose conversion gives this pass count on the present core, is the case that shows it.
+
+Trim search on one straight line
+--------------------------------
+
+The ring bench found its trim code on the straight line between r at codes 0 and 255 and took
+the r of that code as the resolution. r is not straight in the code, because the four binary
+units and each unit of the thermometer do not add up evenly, and mismatch moves every unit on
+its own. The corners landed within 0.63 mean trim steps of 14 ps, but the 12 mismatch seeds at
+tt landed at 12.50 to 16.03 ps, up to 2.66 steps off (seed 2, code 101). Their sigma over mean
+came to 7.2%, although a mean step of about 0.75 ps allows about 2%.
+
+The search now takes a second step, on the line through the first code and the end code across
+14 ps from it, and keeps whichever of the two codes lands nearer. The seeds then land within
+0.98 steps (13.35 to 14.73 ps, sigma over mean 2.7%), and every corner at both temperature ends
+within 0.52 steps. The ``trim_landing`` and ``trim_landing_seeds`` rows hold the search to one
+mean step. The tightest seed is seed 10, which the first code left at 14.85 ps on code 112. The
+carry from 111 to 112 moved r by only 0.12 ps there, so the second code, 111, gave 14.73 ps.
