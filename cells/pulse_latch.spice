@@ -1,8 +1,10 @@
 * Pulse latch
 
 .subckt pulse_latch start stop arm fired stopped pulse_n vddv vss
-* Enable each set input only after it is seen low while armed, and stop only after fired,
-* so an input still high at re-arming, or a late stop, sets nothing.
+* Enable each set input only after it is seen low while armed, so an input still high at
+* re-arming sets nothing. The stop enable is set from arm as the start enable is, and fired
+* gates the set of stopped instead, so a stop that comes before fired has risen still ends
+* the pulse, while a stop in the idle time before a start sets nothing.
 
 * input inverters for the low-level enables, minimum size
 xpis start_n start vddv vddv sg13_lv_pmos w=0.6u l=0.13u
@@ -38,11 +40,11 @@ xp6b fired_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xn6a fired_n arm m_6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xn6b m_6 fired vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 
-* stop enable: set once fired with stop low
-xp7a s3_n fired vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xp7b s3_n stop_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
-xn7a s3_n fired m_7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
-xn7b m_7 stop_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
+* stop enable: set by arm with stop low, cleared by disarm
+xp7a s3_n arm vddv vddv sg13_lv_pmos w=0.5u l=0.13u $ as the start enable, off the timed path
+xp7b s3_n stop_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u $ as xp7a
+xn7a s3_n arm m_7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u $ as xp7a
+xn7b m_7 stop_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u $ as xp7a
 xp8a stop_en s3_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xp8b stop_en stop_en_n vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xn8a stop_en s3_n m_8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
@@ -52,11 +54,15 @@ xp9b stop_en_n stop_en vddv vddv sg13_lv_pmos w=0.5u l=0.13u
 xn9a stop_en_n arm m_9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xn9b m_9 stop_en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 
-* stopped: set by the stop edge, held until disarm
-xp10a s4_n stop vddv vddv sg13_lv_pmos w=0.6u l=0.13u
-xp10b s4_n stop_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u
-xn10a s4_n stop m_10 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xn10b m_10 stop_en vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
+* stopped: set by the stop edge once fired, held until disarm
+* Stop sits at the top of the stack, since it comes last in every conversion longer than the
+* latch's own delay, so its edge finds the lower nodes already discharged.
+xp10a s4_n stop vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ as the set gate of fired, since its rise is not timed
+xp10b s4_n fired vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ as xp10a
+xp10c s4_n stop_en vddv vddv sg13_lv_pmos w=0.6u l=0.13u $ as xp10a
+xn10a s4_n stop m_10a vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u $ three in series pull down as the two of 0.8 um in the set gate of fired
+xn10b m_10a fired m_10b vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.228p ps=1.58u pd=1.58u $ as xn10a
+xn10c m_10b stop_en vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=1.58u $ as xn10a
 xp11a stopped s4_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
 xp11b stopped stopped_n vddv vddv sg13_lv_pmos w=0.8u l=0.13u
 xn11a stopped s4_n m_11 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u

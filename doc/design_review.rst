@@ -120,7 +120,8 @@ Second review
      - A stop that arrives while the macro is armed and idle sets ``stopped``, so the next
        good start injects nothing and reads code 0 with ``valid`` high.
      - high
-     - ``stopped`` can be set only once ``fired`` is set and stop has been seen low since.
+     - ``stopped`` can be set only while ``fired`` is set, by a stop that has been seen low
+       since the last disarm.
      - ``sequence`` bench at tt, a start without a stop, a stop 100 ns later, then a
        0.9 ns conversion, rows ``late_stop`` and ``late_stop_flags`` (exist).
    * - S2

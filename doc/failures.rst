@@ -401,3 +401,28 @@ Gear integration it ran to its end in 777 s and gave 71.7 pC from the start to t
 35.5 uA armed, against 73.2 pC and 37.9 uA of the trapezoidal deck of the CI run of commit
 465bb20, which had 116 passes. The logic deck now uses Gear integration, and the power bench at
 tt, whose conversion gives this pass count on the present core, is the case that shows it.
+
+Stop lost on a short interval
+-----------------------------
+
+The pulse latch enabled its stop input only once ``fired`` was high with stop low, so that a
+stop in the idle time before a start could not set ``stopped``. That enable was set two gates
+after ``fired``, and a stop that came before it was never accepted. The pulse then ran until
+the disarm, filled the loop, and the conversion read as one whose stop never came. The latch's
+block testbench read the 0.05 and 0.15 ns intervals as pulses of 5.25 ns at tt, 5.39 ns at
+ss_cold and 5.19 ns at ff_hot, with ``stopped`` low. The late-stop bench at ss_cold, with 0.05,
+0.15 and 0.3 ns added to its chain, read code 1 with ``over`` high for all three, where the
+line of its 0.6 and 1.2 ns references (codes 3 and 10 at trim code 200, r 85.7 ps, To 343 ps)
+gives 0.
+
+The stop enable is now set by ``arm`` with stop low, as the start enable is, and ``stopped`` is
+set by a three-input gate of stop, the stop enable and ``fired``. Start and stop are each high
+for at least 0.3 ns, so a stop that rises before ``fired`` sets ``stopped`` as soon as
+``fired`` rises, while a stop in the idle time still sets nothing because ``fired`` is low. A
+stop that is still high when the start comes ends the pulse at once. Such a pulse lasts the
+latch's own delay from ``fired`` to ``stopped_n``, so for 0.05 ns the block testbench reads
+136 ps at tt, 240 ps at ss_cold and 82 ps at ff_hot, each narrower than the pulse of the 0.3 ns
+interval (327, 299 and 328 ps). The late-stop bench then read codes 0, 0 and 0 at ss_cold and
+0, 0 and 2 at ff_hot for 0.05, 0.15 and 0.3 ns, all with ``over`` low. The line gives 0 for
+each at ss_cold, and 0, 0 and 1.5 at ff_hot (r 66.7 ps, To 200 ps). The late-stop bench
+carries the three intervals at every corner, and the block testbench fails on a lost stop.

@@ -23,14 +23,16 @@ WORKS = {
     "ring": lambda f: 7 <= f["resolution_ps"] <= 21 and 2.6 <= min(f["loop_ns"]) and max(f["loop_ns"]) <= 6.5,
     "header_tb": lambda f: f["wake_ns"] <= 50,
     "output_latch_tb": lambda f: f["level_errors"] == 0,
-    "pulse_latch_tb": lambda f: f["level_errors"] == 0 and f["worst_error_ps"] <= 100,
+    "pulse_latch_tb": lambda f: f["level_errors"] == 0 and f["worst_error_ps"] <= 100
+                                and f["short_interval_errors"] == 0,
 }
 WORKS_TEXT = {
     "ring": "resolution after the search within 7 to 21 ps, loop within 2.6 to 6.5 ns at codes 0 and 255",
     "header_tb": "rail good within 50 ns of enable",
     "output_latch_tb": "no level error on the held and clamped outputs",
-    "pulse_latch_tb": "no level error on fired, stopped and pulse_n, and every 0.6 ns pulse within 100 ps of "
-                      "its interval (the 0.05 and 0.15 ns intervals are reported, not judged)",
+    "pulse_latch_tb": "no level error on fired, stopped and pulse_n, every 0.6 ns pulse within 100 ps of its "
+                      "interval, and no stop lost on the 0.05, 0.15 and 0.3 ns intervals, whose pulses are no "
+                      "wider than that of 0.3 ns, itself within 100 ps of its interval",
 }
 BLOCK_DECKS = ["header_tb", "output_latch_tb", "pulse_latch_tb"]
 

@@ -93,7 +93,10 @@ latch is then transparent for one clock,
 trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
 clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
 while a pulse circulates. Each arming takes exactly one pulse. A stop that comes while the
-macro is idle, and an input that is still high when the macro re-arms, are ignored.
+macro is idle, and an input that is still high when the macro re-arms, are ignored. The stop
+is accepted from the start edge on, so an interval shorter than the pulse latch's own delay
+still ends the pulse and reads a code near 0, and a stop that is still high when the start
+comes ends the pulse at once.
 
 The shrink is trimmed on each die. Nineteen trim units, spread over pairs of neighbouring ring
 nodes, each move a switched load from a node that stretches the pulse to one that shrinks it, so
@@ -159,7 +162,7 @@ is wall time on the loaded machine.
 | supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 2.1 (analysis time) |
 | held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 3.93 |
 | convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1, 1.2 (2 at ff) and 0.6 ns in another, each one clock after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 46.8, 32.4 and 58.1 |
-| late | whole macro at code 200, stops 8 and 20 ns after the start and a plain 0.6 ns conversion, chained | over_errors | every corner | 14.2 |
+| late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 14.2 |
 | sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt | 21.3 |
 | rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold | 27.4 |
 | power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 46.8 |
