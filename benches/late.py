@@ -14,8 +14,8 @@ from malrit.measure import parse_figures  # noqa: E402
 LATE = [8e-9, 20e-9]
 PLAIN = 0.6e-9
 
-# The second reference, then intervals of a few gate delays, whose stop comes before the
-# latch has finished setting fired. They are judged against the line of the two references.
+# The second reference, then intervals of a few gate delays, whose stop can come before
+# fired has risen. They are judged against the line of the two references.
 DOUBLE = 2 * PLAIN
 SHORT = [0.05e-9, 0.15e-9, 0.3e-9]
 INPUTS = LATE + [PLAIN, DOUBLE] + SHORT

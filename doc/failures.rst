@@ -422,7 +422,16 @@ for at least 0.3 ns, so a stop that rises before ``fired`` sets ``stopped`` as s
 stop that is still high when the start comes ends the pulse at once. Such a pulse lasts the
 latch's own delay from ``fired`` to ``stopped_n``, so for 0.05 ns the block testbench reads
 136 ps at tt, 240 ps at ss_cold and 82 ps at ff_hot, each narrower than the pulse of the 0.3 ns
-interval (327, 299 and 328 ps). The late-stop bench then read codes 0, 0 and 0 at ss_cold and
-0, 0 and 2 at ff_hot for 0.05, 0.15 and 0.3 ns, all with ``over`` low. The line gives 0 for
-each at ss_cold, and 0, 0 and 1.5 at ff_hot (r 66.7 ps, To 200 ps). The late-stop bench
-carries the three intervals at every corner, and the block testbench fails on a lost stop.
+interval (327, 299 and 328 ps). The late-stop bench then read these codes for 0.05, 0.15 and
+0.3 ns, all with ``over`` low:
+
+=======  ==========  ===============  ===============
+Corner   Codes       On the line      r and To
+=======  ==========  ===============  ===============
+tt       0, 0, 1     0, 0, 0.5        66.7 and 267 ps
+ss_cold  0, 0, 0     0, 0, 0          85.7 and 343 ps
+ff_hot   0, 0, 2     0, 0, 1.5        66.7 and 200 ps
+=======  ==========  ===============  ===============
+
+The late-stop bench carries the three intervals at every corner, and the block testbench fails
+on a lost stop.
