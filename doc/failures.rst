@@ -418,3 +418,37 @@ The search now takes a second step, on the line through the first code and the e
 within 0.52 steps. The ``trim_landing`` and ``trim_landing_seeds`` rows hold the search to one
 mean step. The tightest seed is seed 10, which the first code left at 14.85 ps on code 112. The
 carry from 111 to 112 moved r by only 0.12 ps there, so the second code, 111, gave 14.73 ps.
+
+Stop lost on a short interval
+-----------------------------
+
+The pulse latch enabled its stop input only once ``fired`` was high with stop low, so that a
+stop in the idle time before a start could not set ``stopped``. That enable was set two gates
+after ``fired``, and a stop that came before it was never accepted. The pulse then ran until
+the disarm, filled the loop, and the conversion read as one whose stop never came. The latch's
+block testbench read the 0.05 and 0.15 ns intervals as pulses of 5.25 ns at tt, 5.39 ns at
+ss_cold and 5.19 ns at ff_hot, with ``stopped`` low. The late-stop bench at ss_cold, with 0.05,
+0.15 and 0.3 ns added to its chain, read code 1 with ``over`` high for all three, where the
+line of its 0.6 and 1.2 ns references (codes 3 and 10 at trim code 200, r 85.7 ps, To 343 ps)
+gives 0.
+
+The stop enable is now set by ``arm`` with stop low, as the start enable is, and ``stopped`` is
+set by a three-input gate of stop, the stop enable and ``fired``. Start and stop are each high
+for at least 0.3 ns, so a stop that rises before ``fired`` sets ``stopped`` as soon as
+``fired`` rises, while a stop in the idle time still sets nothing because ``fired`` is low. A
+stop that is still high when the start comes ends the pulse at once. Such a pulse lasts the
+latch's own delay from ``fired`` to ``stopped_n``, so for 0.05 ns the block testbench reads
+136 ps at tt, 240 ps at ss_cold and 82 ps at ff_hot, each narrower than the pulse of the 0.3 ns
+interval (327, 299 and 328 ps). The late-stop bench then read these codes for 0.05, 0.15 and
+0.3 ns, all with ``over`` low:
+
+=======  ==========  ===============  ===============
+Corner   Codes       On the line      r and To
+=======  ==========  ===============  ===============
+tt       0, 0, 1     0, 0, 0.5        66.7 and 267 ps
+ss_cold  0, 0, 0     0, 0, 0          85.7 and 343 ps
+ff_hot   0, 0, 2     0, 0, 1.5        66.7 and 200 ps
+=======  ==========  ===============  ===============
+
+The late-stop bench carries the three intervals at every corner, and the block testbench fails
+on a lost stop.
