@@ -49,9 +49,12 @@ REPEAT = 0.6e-9
 
 
 def main_cases(process):
-    """Two chains, so that each deck pays the wake-up once and the two run side by side."""
-    inputs = intervals(process)
-    cases = [chain("first", inputs[:3], process), chain("second", inputs[3:] + [REPEAT], process)]
+    """Two chains, and a full-scale deck where there is one, run side by side."""
+    cases = [chain("first", INTERVALS[:3], process), chain("second", INTERVALS[3:] + [REPEAT], process)]
+
+    # Convert full scale in a deck of its own, because its passes set the bench's wall time
+    if process in FULL_SCALE:
+        cases.append(chain("full_scale", [FULL_SCALE[process]], process))
     for case in cases:
         case.count_passes = True
     return cases
@@ -149,13 +152,17 @@ def convert(process, vdd, jobs):
     cases = main_cases(process)
     for case in cases:
         case.trim = trim
-    done = run_all(cases, jobs)
-    codes, overs, passes = [], 0, []
-    for case, text, _ in done:
-        for value, over in reads(case, text, vdd):
-            codes.append(value)
-            overs += over
-        passes += pass_counts(case, text, vdd)
+    done = {case.name: (case, text) for case, text, _ in run_all(cases, jobs)}
+
+    # Gather the conversions in input order, with the repeated Tref last
+    results, passes = [], []
+    for case, text in done.values():
+        results.append(reads(case, text, vdd))
+        passes.append(pass_counts(case, text, vdd))
+    results = results[0] + results[1][:-1] + sum(results[2:], []) + results[1][-1:]
+    passes = passes[0] + passes[1][:-1] + sum(passes[2:], []) + passes[1][-1:]
+    codes = [value for value, _ in results]
+    overs = sum(over for _, over in results)
     repeated = codes.pop()
     for value, t, count in zip(codes, intervals(process), passes):
         print(f"code_t{round(t * 1e12)}ps = {value}")

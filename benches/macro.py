@@ -443,8 +443,12 @@ def core_deck(header, netlist, bench, title=None):
     return re.sub(r"xcore\.xring\.(n\d+)\b", lambda node: "xcore." + probe(netlist, "xring." + node[1]), text)
 
 
-def find_trim(target_ps=14):
-    """Trim code for the target shrink on the core alone, by the ring bench's own search."""
+def find_trim(target_ps=14, at_most=False):
+    """Trim code for the target shrink on the core alone, by the ring bench's own search.
+
+    With at_most, the code is the one of the search's two simulated codes whose shrink is the
+    largest not above the target, and the search fails if neither is.
+    """
     _, _, header, netlist = corner()
     bench = (ROOT / "benches/ring.sp").read_text()
     bench, count = TARGET_LINE.subn(f"set target_ps = {target_ps:g}", bench)
@@ -460,9 +464,21 @@ def find_trim(target_ps=14):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log, cpu = spice(name, path, folder)
-    found = parse_figures(log, ["trim_code", "resolution_ps", "trim_residual_steps"])
+    found = parse_figures(log, ["trim_code", "resolution_ps", "trim_residual_steps", "trim_first_code",
+                                "resolution_first_ps", "trim_second_code", "resolution_second_ps"])
     print(f"trim search for {target_ps:g} ps: code {found['trim_code']:.0f}, {found['resolution_ps']:.4g} ps "
           f"on the core ({found['trim_residual_steps']:.2f} steps off), done in {cpu:.0f} CPU s", flush=True)
-    print(f"trim_code{suffix} = {found['trim_code']:.0f}")
-    print(f"trim_search{suffix}_ps = {found['resolution_ps']:.4g}")
-    return int(round(found["trim_code"]))
+    code, resolution = found["trim_code"], found["resolution_ps"]
+
+    # take the simulated code nearest the target from below
+    if at_most:
+        below = [(found[f"resolution_{step}_ps"], found[f"trim_{step}_code"]) for step in ("first", "second")
+                 if found[f"resolution_{step}_ps"] <= target_ps]
+        if not below:
+            raise SystemExit(f"error: neither code of the search for {target_ps:g} ps gives at most {target_ps:g} ps")
+        resolution, code = max(below)
+        print(f"trim search for {target_ps:g} ps: code {code:.0f} gives {resolution:.4g} ps, "
+              "the largest shrink not above the target", flush=True)
+    print(f"trim_code{suffix} = {code:.0f}")
+    print(f"trim_search{suffix}_ps = {resolution:.4g}")
+    return int(round(code))

@@ -6,7 +6,7 @@ import sys
 from macro import FOLLOW_DELAY, ROOT, chain, corner, find_trim, reads, report_cpu, run_all
 
 sys.path.insert(0, str(ROOT))
-from malrit.calibration import error_lsb, solve  # noqa: E402
+from malrit.calibration import GUARD_BAND_S, error_lsb, solve  # noqa: E402
 from malrit.measure import parse_figures, rate_msps  # noqa: E402
 
 FULL_SCALE = 2e-9
@@ -24,7 +24,11 @@ def main():
                                   f"meas tran ready_again when v(ready)={vdd / 2} rise=2",
                                   f"meas tran second_start when v(start)={vdd / 2} rise=2"]
     conversions.extra_saves = ["v(start)"]
-    conversions.trim = find_trim()
+
+    # Convert at a code whose shrink is at most the guard band's low edge, because a part keeps
+    # its code down to that edge without a new search, and its full-scale conversion is the longest
+    band_low_ps = GUARD_BAND_S[0] * 1e12
+    conversions.trim = find_trim(band_low_ps, at_most=True)
 
     (_, text, _), = run_all([conversions], 1)
     results = reads(conversions, text, vdd)
@@ -42,6 +46,9 @@ def main():
     print(f"code_reference = {reference}")
     print(f"code_reference2 = {reference2}")
     print(f"start_after_ready_ns = {(second - ready) * 1e9:.4g}")
+    print(f"guard_band_low_ps = {band_low_ps:.4g}")
+    print(f"calibrated_resolution_ps = {calibration.resolution_s * 1e12:.4g}")
+    print(f"calibrated_offset_ns = {calibration.offset_s * 1e9:.4g}")
     print(f"code_error_lsb = {worst:.4g}")
     print(f"over_flags = {overs}")
     print(f"rate_msps = {rate_msps(edges['first_start'], ready):.4g}")

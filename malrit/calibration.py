@@ -9,7 +9,9 @@ CODE_MAX = 1023
 T_REF_S = 0.6e-9
 TRIM_MAX = 255
 RESOLUTION_TARGET_S = 14e-12
-GUARD_BAND_S = (9e-12, 19e-12)
+# A part keeps its code while r stays in this band. The low edge keeps a full-scale conversion at
+# ss, -40 C within 1 us, at 5.8 ns a pass.
+GUARD_BAND_S = (11e-12, 19e-12)
 RESOLUTION_WINDOW_S = (7e-12, 21e-12)
 
 

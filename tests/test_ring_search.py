@@ -12,6 +12,10 @@ import macro  # noqa: E402
 LOG = """resolution_ps = 1.3813e+01
 trim_code = 1.3000e+02
 trim_residual_steps = 2.7483e-01
+resolution_first_ps = 1.3112e+01
+trim_first_code = 1.2900e+02
+resolution_second_ps = 1.3813e+01
+trim_second_code = 1.3000e+02
 """
 
 
@@ -62,3 +66,17 @@ def test_missing_target_line_fails(decks, tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="target_ps"):
         macro.find_trim(9)
     assert not decks
+
+
+def test_at_most_takes_the_code_below_the_target(decks, capsys):
+    assert macro.find_trim(13.5, at_most=True) == 129
+    assert "trim_search_13p5ps_ps = 13.11" in capsys.readouterr().out
+
+
+def test_at_most_keeps_a_found_code_below_the_target(decks):
+    assert macro.find_trim(14, at_most=True) == 130
+
+
+def test_at_most_fails_when_both_codes_are_above(decks):
+    with pytest.raises(SystemExit, match="at most 13"):
+        macro.find_trim(13, at_most=True)

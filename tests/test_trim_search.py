@@ -140,9 +140,9 @@ def test_swapped_references_fail():
 
 
 @pytest.mark.parametrize("r, searched", [
-    (8.9, True),
+    (10.9, True),
     (19.1, True),
-    (9.1, False),
+    (11.1, False),
     (18.9, False),
     (14, False),
 ])
