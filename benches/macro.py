@@ -24,6 +24,8 @@ DEFAULT_TRIM = 128
 TRIM_PINS = [f"trim_{bit}" for bit in range(8)]
 # the ring bench's line that sets the target of its trim search
 TARGET_LINE = re.compile(r"^set target_ps = \S+$", re.M)
+SEARCH_FIGURES = ["trim_code", "resolution_ps", "trim_residual_steps", "trim_low_ps", "trim_high_ps",
+                  "trim_first_code", "resolution_first_ps", "trim_second_code", "resolution_second_ps"]
 
 
 OUTPUTS = [f"code_{bit}" for bit in range(10)] + ["over", "ready", "valid"]
@@ -443,12 +445,8 @@ def core_deck(header, netlist, bench, title=None):
     return re.sub(r"xcore\.xring\.(n\d+)\b", lambda node: "xcore." + probe(netlist, "xring." + node[1]), text)
 
 
-def find_trim(target_ps=14, at_most=False):
-    """Trim code for the target shrink on the core alone, by the ring bench's own search.
-
-    With at_most, the code is the one of the search's two simulated codes whose shrink is the
-    largest not above the target, and the search fails if neither is.
-    """
+def trim_search(target_ps=14):
+    """Figures of the ring bench's own search for the target shrink, on the core alone."""
     _, _, header, netlist = corner()
     bench = (ROOT / "benches/ring.sp").read_text()
     bench, count = TARGET_LINE.subn(f"set target_ps = {target_ps:g}", bench)
@@ -464,21 +462,14 @@ def find_trim(target_ps=14, at_most=False):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log, cpu = spice(name, path, folder)
-    found = parse_figures(log, ["trim_code", "resolution_ps", "trim_residual_steps", "trim_first_code",
-                                "resolution_first_ps", "trim_second_code", "resolution_second_ps"])
+    found = parse_figures(log, SEARCH_FIGURES)
     print(f"trim search for {target_ps:g} ps: code {found['trim_code']:.0f}, {found['resolution_ps']:.4g} ps "
           f"on the core ({found['trim_residual_steps']:.2f} steps off), done in {cpu:.0f} CPU s", flush=True)
-    code, resolution = found["trim_code"], found["resolution_ps"]
+    print(f"trim_code{suffix} = {found['trim_code']:.0f}")
+    print(f"trim_search{suffix}_ps = {found['resolution_ps']:.4g}")
+    return found
 
-    # take the simulated code nearest the target from below
-    if at_most:
-        below = [(found[f"resolution_{step}_ps"], found[f"trim_{step}_code"]) for step in ("first", "second")
-                 if found[f"resolution_{step}_ps"] <= target_ps]
-        if not below:
-            raise SystemExit(f"error: neither code of the search for {target_ps:g} ps gives at most {target_ps:g} ps")
-        resolution, code = max(below)
-        print(f"trim search for {target_ps:g} ps: code {code:.0f} gives {resolution:.4g} ps, "
-              "the largest shrink not above the target", flush=True)
-    print(f"trim_code{suffix} = {code:.0f}")
-    print(f"trim_search{suffix}_ps = {resolution:.4g}")
-    return int(round(code))
+
+def find_trim(target_ps=14):
+    """Trim code for the target shrink on the core alone, by the ring bench's own search."""
+    return int(round(trim_search(target_ps)["trim_code"]))

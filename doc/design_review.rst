@@ -256,7 +256,8 @@ Review of the drawn core
      - high
      - A first counter stage whose clocked device sits next to the stored node, with the
        nodes below it discharged while the clock is low and a weak keeper on the stored node.
-       The first conversion starts one clock after ``ready``, as a host would start it.
+       Every chained conversion starts 0.1 ns after ``ready``, as a host that polls ``ready``
+       would start it.
      - Rows ``pass_count`` (the code against the rises of the buffered tap in every
        conversion) and ``repeat_code`` (Tref first after enable and at the end of a chain), at
        every corner (exist), and ``make start-phases`` (0.9 ns at four phases of the clock at
@@ -285,3 +286,95 @@ Review of the drawn core
      - Row ``late_stop_over`` (``late`` bench, stops 8 and 20 ns after the start and a plain
        conversion, every corner) and the logic bench's late-stop and stretching-die cases
        (exist).
+   * - D2
+     - ``ready`` was a state bit that rose with ``arm``, 62 to 112 ps after it at the pin,
+       while the pulse latch's enables and the ring's clear were still settling. A start
+       44 ps after ``ready`` read 2 codes low at ss_cold, so every chained start waited 5 ns.
+     - low
+     - A state ARMING holds ``ready`` low for one clock after ``arm`` rises. The wake-up grows
+       by one clock.
+     - The logic bench checks that ``ready`` rises one clock after ``arm`` in every arming.
+       Every chained conversion of ``convert``, ``late``, ``rate`` and ``sequence`` starts
+       0.1 ns after ``ready``, and the rate is measured from such a start. At ss_cold, chains
+       started 0.1 ns and 5 ns after ``ready`` read the same codes, 9, 15, 28, 42, 49 and 9
+       (``convert`` on the tree of commit 33716bb, one run each). Row ``wake_up`` (exists).
+   * - E1
+     - The trim word was loaded only in OFF and CLEAR1, so a write while armed took effect one
+       conversion late, and the search's convert(code) paired a Tref code at the old trim code
+       with a 2Tref code at the new one.
+     - high
+     - The pins are compared with the held word while armed. A difference, seen through a
+       2-stage synchroniser, drops ``ready`` and runs the clear again (RELOAD1 and RELOAD2,
+       then CLEAR). The latch stays armed in RELOAD, so a start that raced the write is
+       converted at the old code instead of being lost.
+     - Row ``trim_armed_write`` (``sequence`` at tt: 128 written 20 ns after ``ready`` over a
+       held 255, then 0.6 ns read 19, as did the next conversion at 128; a load one
+       conversion late would have converted at 255, where 0.5 ns reads 3). The logic bench's writes while armed and idle at four clock phases and its
+       starts that race a write. ``make search``, the product's search on whole-macro
+       conversions (doc/search_record.rst).
+   * - E3
+     - A part keeps its code while its calibrated r stays inside the guard band, and at the
+       band's old low edge of 9 ps a 2 ns input takes about 170 passes of 5.7 ns at ss_cold,
+       about 1 us with the states.
+     - medium
+     - The band's low edge rises to 11 ps. The rate deck converts at the code where the r
+       solved from its own references is at most 11 ps. Because the macro's references give
+       1.0 to 1.6 ps more than the ring bench at ss_cold, it converts the references once at
+       the ring's code for 11 ps and moves the code by that difference.
+     - Rows ``conversion_rate`` and ``rate_band_edge`` at ss_cold, and the guard-band tests of
+       ``tests/test_trim_search.py`` at 10.9 and 11.1 ps.
+   * - E4
+     - The stop enable waited for ``fired`` and two more gates, so a stop within about
+       0.2 ns of the start (0.3 ns at ss_cold) was lost and the conversion read as one whose
+       stop never came.
+     - medium
+     - The stop enable is set by ``arm`` with stop low, as the start enable is, and
+       ``stopped`` is set by stop, the stop enable and ``fired`` together, so a stop that
+       rises before ``fired`` ends the pulse as soon as ``fired`` rises.
+     - Rows ``short_interval_code`` and ``short_interval_over`` (``late`` bench, 0.05, 0.15
+       and 0.3 ns against the line of a 0.6 and a 1.2 ns reference, every corner). The pulse
+       latch's block testbench fails on a lost stop (``make blocks``, ``make crossings``).
+       The logic bench's stops before ``fired`` rises.
+   * - E5
+     - The pins were sampled once, on the edge that ends CLEAR1, so a write that straddled it
+       (127 to 128) could load a mixed word such as 0 for one conversion.
+     - low
+     - The pins are sampled on two clock edges, and the word is loaded only if both samples
+       agree. A word that is not loaded stays different from the held one and is loaded by
+       the armed comparison of E1.
+     - The logic bench writes 127 to 128 and back in two parts, 20 ps before, at and 20 ps
+       after a sampling edge, in DONE and in a reload, and checks after every clock that
+       ``sel`` holds only a word that stood on the pins at two edges in a row. A copy of the
+       logic that loads from one sample failed it twice (run by hand, not a planted fault).
+
+Review of the redrawn core
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The ring deck took its code from one straight line through codes 0 and 255, but r is
+       not straight in the code, so the twelve seeds landed at 12.50 to 16.03 ps, sigma over
+       mean 7.2%.
+     - medium
+     - A second step on the line through the first code and the end code across 14 ps from
+       it, keeping the nearer of the two simulated codes. The seeds land at 13.35 to 14.73 ps,
+       sigma over mean 2.75%, within 0.98 mean trim steps, and the corners within 0.52.
+     - Rows ``trim_landing`` (every corner at -40 and 85 C) and ``trim_landing_seeds`` (12
+       seeds at tt), and the stretch row ``resolution_sigma``.
+   * - G2
+     - The clean-clone run took 322 CPU-minutes and 57 minutes on 8 cores, and the protocol
+       cases, the model and the flow were still to come.
+     - high
+     - New cases ride on short decks (the short intervals on ``late``, the armed write on the
+       trim change deck of ``sequence``), and the full-scale input of ``convert`` at ff_hot,
+       whose chain set that bench's wall time, runs in a deck of its own.
+     - The CI time of each landing. The plan's 150 CPU-minutes stays pending as
+       ``cpu_budget``.

@@ -452,3 +452,39 @@ ff_hot   0, 0, 2     0, 0, 1.5        66.7 and 200 ps
 
 The late-stop bench carries the three intervals at every corner, and the block testbench fails
 on a lost stop.
+
+Ready before the arming had settled
+-----------------------------------
+
+``ready`` was a bit of the state code and rose with ``arm``, 62 to 112 ps after it at the pin,
+while the pulse latch's enables and the ring's clear release were still settling. On the first
+cut a full-scale conversion started 44 ps after ``ready`` at ss_cold read 2 codes below one
+started 5 ns after it, so every chained start of the benches waited one clock, and ``ready``
+did not yet mean that a start was accepted. A state ARMING now holds ``ready`` low for one clock
+after ``arm`` rises, and every chained start of the benches comes 0.1 ns after ``ready``. At
+ss_cold the convert chains started 0.1 ns and 5 ns after ``ready`` read the same codes (9, 15,
+28, 42, 49 and 9, on the tree of commit 33716bb).
+
+Trim word loaded one conversion late
+------------------------------------
+
+The control loaded ``trim`` only in OFF and in the first clear clock after a conversion, so a
+word written while the macro was armed reached the ring only after the next conversion. The
+product's search writes a code and converts Tref and then 2Tref, so it paired a Tref code at
+the old code with a 2Tref code at the new one. On the drawn core at tt, code 131 with 200
+written 20 ns before a 0.6 ns start read 24, the code of 131, against 6 for a plain conversion
+at 200. The control now compares the pins with the held word while armed. A difference drops
+``ready``, keeps the latch armed for two clocks so that a start that raced the write is still
+converted, and runs the clear again, which loads the word. The sequence bench writes 128 over a
+held 255 while armed, and its next 0.6 ns conversion read 19, as did the one after it.
+
+Trim word torn by a write across the sampling edge
+--------------------------------------------------
+
+The pins were sampled once, on the clock edge that ends the first clear clock, while the host
+writes them on its own clock. A write from 127 to 128 whose low bits had changed at that edge and
+whose top bit had not loaded 0 for one conversion. The pins are now sampled on two edges in a
+row and a word is loaded only when both samples agree. A torn sample is never loaded, and the
+word then differs from the held one in ARMED and is loaded by a new clear. The logic bench tears
+writes 20 ps before, at and 20 ps after a sampling edge, and a copy of the logic that loads from
+one sample failed those cases.

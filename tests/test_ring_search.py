@@ -16,6 +16,8 @@ resolution_first_ps = 1.3112e+01
 trim_first_code = 1.2900e+02
 resolution_second_ps = 1.3813e+01
 trim_second_code = 1.3000e+02
+trim_low_ps = -7.4700e+01
+trim_high_ps = 9.8600e+01
 """
 
 
@@ -67,16 +69,3 @@ def test_missing_target_line_fails(decks, tmp_path, monkeypatch):
         macro.find_trim(9)
     assert not decks
 
-
-def test_at_most_takes_the_code_below_the_target(decks, capsys):
-    assert macro.find_trim(13.5, at_most=True) == 129
-    assert "trim_search_13p5ps_ps = 13.11" in capsys.readouterr().out
-
-
-def test_at_most_keeps_a_found_code_below_the_target(decks):
-    assert macro.find_trim(14, at_most=True) == 130
-
-
-def test_at_most_fails_when_both_codes_are_above(decks):
-    with pytest.raises(SystemExit, match="at most 13"):
-        macro.find_trim(13, at_most=True)

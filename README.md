@@ -72,8 +72,8 @@ sign-off runs.
 | en | in | power enable, high to run, asynchronous |
 | clk | in | 200 MHz control clock |
 | start, stop | in | their rising edges bound the interval; any high time of at least 0.3 ns |
-| trim[7:0] | in | shrink trim from the host; latched only while the ring is cleared |
-| ready | out | high while the macro is armed and accepts a start |
+| trim[7:0] | in | shrink trim from the host, sampled on `clk`; a word is loaded only from two equal samples in a row, and only while the ring is cleared |
+| ready | out | high while the macro is armed and accepts a start; rises one clock after the arming |
 | valid | out | high from the end of a conversion until the next start is seen |
 | code[9:0] | out | pass count, held by the output latch while valid is high |
 | over | out | the count saturated, the stop never came, or the ring was not at rest when the count stopped |
@@ -81,18 +81,35 @@ sign-off runs.
 Every output is clamped low on VDD while `en` is low. Keep driving `trim` in power-down, as
 a host register does, so that no input floats.
 
+You may write `trim` at any time, on your own clock. The timing of a write is given below, with
+T the period of `clk` (5 ns).
+
+| Trim timing | Value | Note |
+|---|---|---|
+| Setup and hold at the pins | none | a sample taken while the pins change is never loaded, because a word must be seen at two rising edges of `clk` in a row |
+| Least time a word must stand | 2T plus the sampling flip-flop's setup and hold | a word that changes faster is not loaded |
+| Write to the fall of `ready` | at most 3T | when the macro is armed and idle |
+| Write to a start at the new code | at least 4T (20 ns), and the start made while `ready` is high | a start that comes sooner, while `ready` is still high, is converted at the old code and the new one is loaded after it |
+
 A conversion runs as follows. The control loads `trim` while it is held off, clears the ring
-for two more clocks and raises `ready`, about 30 ns after `en` at the slow corner (wake
-bench). A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
+for two more clocks, arms the pulse latch and raises `ready` one clock later, once the latch's
+enables and the ring's clear have settled, about 35 ns after `en` at the slow corner (wake
+bench). You may start 0.1 ns after `ready` rises, as every chained conversion of the benches
+does. A start edge sets `fired`, which releases the TSPC and the counter, and the stop edge
 ends the pulse. The control sees `fired` through a 2-stage synchroniser and samples counter
 bit 1 until five samples in a row agree. It also samples `ring_level`, the buffered level of
 ring node n42, and sets `over` when the ring stands in its other static state, which a stop
 after the pulse has filled the loop, or a die whose pulse stretches, leaves behind. The output
 latch is then transparent for one clock,
 `valid` rises as it closes, and one clock later the ring is cleared for three clocks. The
-trim latch is open only in the first of them, so a new `trim` reaches the ring at least two
-clocks (10 ns, longer than the slowest loop) before the macro is armed again, and never
-while a pulse circulates. Each arming takes exactly one pulse. A stop that comes while the
+pins are sampled on the clock edges that leave the latch's open clock and the next one, and a
+word is loaded at the end of the first clear clock only if both samples agree, so a new `trim`
+reaches the ring at least two clocks (10 ns, longer than the slowest loop) before the macro is
+armed again, and never while a pulse circulates. A word on the pins that differs from the held
+one is also compared while the macro is armed. It drops `ready` and runs the clear again, with
+the latch still armed for two clocks so that a start that raced the write is converted (at the
+old code), and `ready` rises again about 45 ns after the write with the new code in the ring.
+Each arming takes exactly one pulse. A stop that comes while the
 macro is idle, and an input that is still high when the macro re-arms, are ignored. The stop
 is accepted from the start edge on, so an interval shorter than the pulse latch's own delay
 still ends the pulse and reads a code near 0, and a stop that is still high when the start
@@ -107,8 +124,10 @@ die's code with `search_trim` in `malrit/calibration.py`, which converts both re
 trim codes and returns the code whose resolution is nearest 14 ps. It raises `TrimError` when
 no code brings the resolution inside 7 to 21 ps. The die is left at the last code converted, so
 write the returned code before you use the macro. Search again when your routine calibration
-gives a resolution outside 9 to 19 ps (`needs_search`), because a code found at one
-temperature can drift out of the window at the other.
+gives a resolution outside 11 to 19 ps (`needs_search`), because a code found at one
+temperature can drift out of the window at the other. The low edge of that band is set by the
+conversion rate, because a part converts full scale at ss and -40 C in more passes as r falls,
+and the rate bench converts where the r solved from its own references is at most 11 ps.
 
 ## Results
 
@@ -158,13 +177,13 @@ is wall time on the loaded machine.
 
 | Bench | Circuit | Figures | Corners | CPU-minutes in CI |
 |---|---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code and that code | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 15.0 (analysis time, 18 runs) |
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code, a second code on the line through it and the end code across 14 ps, and the nearer of the two kept | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_residual_steps (distance from 14 ps in mean trim steps), trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 15.0 (analysis time, 18 runs) |
 | supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 2.1 (analysis time) |
 | held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 3.93 |
-| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain and 1.1, 1.2 (2 at ff) and 0.6 ns in another, each one clock after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 46.8, 32.4 and 58.1 |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain, 1.1, 1.2 and 0.6 ns in another and 2 ns alone at ff, each 0.1 ns after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 46.8, 32.4 and 58.1 |
 | late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 14.2 |
-| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion | code errors against plain 0.5 ns conversions, false starts | tt | 21.3 |
-| rate | whole macro at its searched code, a 2 ns conversion then Tref and 2Tref, each one clock after `ready` | rate_msps, code_error_lsb | ss_cold | 27.4 |
+| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion, then a write of 128 while armed and idle and two 0.6 ns conversions | code errors against plain 0.5 ns conversions and of the armed write against the next conversion, false starts | tt | 21.3 |
+| rate | whole macro at the guard band's low edge: the ring search for 11 ps, Tref and 2Tref converted at its code, and the code moved by their r's difference from the ring's along the search's points; then a 2 ns conversion, Tref and 2Tref, each 0.1 ns after `ready` | rate_msps, code_error_lsb, calibrated_resolution_ps (at most 11 ps) | ss_cold | 27.4 |
 | power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 46.8 |
 | wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 11.6 (analysis time) |
 | leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.3 (analysis time) |
