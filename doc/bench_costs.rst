@@ -343,3 +343,29 @@ that a coarser step would make both slower and less exact, and a logic that need
 after each count. The budget stays pending. The project's own rows (the chained Tref, the odd
 count, the full-scale codes, the sequence and late cases and the held code) take most of the
 rest of the 322 CPU-minutes.
+
+Fourth round, the conversion protocol
+-------------------------------------
+
+The protocol work added cases and made two decks longer, so each addition rides on a deck that
+already runs, and one long deck was split. The CPU below is each bench's own ``cpu_minutes``
+from ``signoff sim`` runs outside CI, with two to four other workers on the 8 cores.
+
+========  =======  ======================================================================  =======  ===========
+Bench     Corner   Change                                                                  CPU-min  Decks
+========  =======  ======================================================================  =======  ===========
+ring      every    a second search step where it gives another code                        +14%     as before
+late      ss_cold  1.2 ns reference and 0.05, 0.15 and 0.3 ns in its chain                 6.1      one
+sequence  tt       a write while armed and two 0.6 ns conversions in the trim change deck  17.1     as before
+convert   ff_hot   the 2 ns input in a deck of its own                                     39.1     three
+rate      ss_cold  references at the ring's code for 11 ps, then the chain at code 115     28.1     two in turn
+power     tt       none (ready one clock after arm, 12 flip-flops on clk)                  34.7     as before
+========  =======  ======================================================================  =======  ===========
+
+The late bench's 6.1 CPU-minutes at ss_cold compare with 4.1 in the CI run of commit 417c522.
+The convert bench at ff_hot ran its chains in 644, 898 and 727 CPU-s. The 2 ns input had run in
+the second chain after 1.1 and 1.2 ns, so that chain alone took about as long as the other two
+now take together, and the bench's wall time is now that of its longest deck. The rate bench costs more than before because it converts a 2 ns input at
+10.9 ps instead of about 14 ps (139 passes against 108) and converts the references once more
+before its chain. Its two decks run one after the other, about 28 minutes without load, which
+is the longest single path of the sign-off run.
