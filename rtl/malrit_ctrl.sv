@@ -65,25 +65,20 @@ module malrit_ctrl (
 
     assign rst_n = reset_sync[1];
 
-    // Synchronise the start
+    // Synchronise the start and the trim comparison. The comparison is
+    // asynchronous and may glitch while the host writes, which costs at
+    // most one extra clear.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            fired_sync <= 2'b00;
-        else
-            fired_sync <= {fired_sync[0], fired};
-    end
-
-    assign fired_seen = fired_sync[1];
-
-    // Synchronise the trim comparison. It is asynchronous and may glitch
-    // while the host writes, which costs at most one extra clear.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            fired_sync   <= 2'b00;
             differs_sync <= 2'b00;
-        else
+        end else begin
+            fired_sync   <= {fired_sync[0], fired};
             differs_sync <= {differs_sync[0], trim_differs};
+        end
     end
 
+    assign fired_seen   = fired_sync[1];
     assign differs_seen = differs_sync[1];
 
     // Clock the sampling flip-flops in RUN only
