@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share start-phases clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share start-phases search clean
 
 all: logic tables core layout extract
 
@@ -120,6 +120,15 @@ carry-steps: extract
 # time, outside CI; writes doc/start_phases.rst
 start-phases: extract logic
 	$(PYTHON) scripts/start_phases.py
+
+# The product's trim search on whole-macro conversions at tt, on the nominal die and on the ring
+# bench's seed farthest from 14 ps at code 128, then 0.7, 0.9 and 1.1 ns on that seed at its code,
+# two runs at a time, outside CI; writes doc/search_record.rst
+search: extract logic
+	mkdir -p build/search
+	signoff sim signoff/malrit.toml ring --corner tt --samples 12 -j 2 --out build/search/ring > build/search/ring.log 2>&1 \
+	    || { echo "the ring bench on 12 seeds failed, see build/search/ring.log"; exit 1; }
+	$(PYTHON) scripts/search_macro.py build/search/ring/spec/ring
 
 # Shrink of the extracted core at code 128 as designed and with both NANDs at beta 1, outside
 # CI; writes doc/nand_share.rst

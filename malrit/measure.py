@@ -59,3 +59,38 @@ def rate_msps(start_s, ready_s):
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"ready at {ready_s} s does not follow the start at {start_s} s")
     return 1e-6 / period
+
+
+
+_PRINTED = re.compile(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
+
+
+def printed_parameters(text, vectors):
+    """Read device parameters that ngspice's print wrote as `@device[parameter] = value`.
+
+    vectors lists (device, parameter) pairs, and the result maps each pair to its value.
+    A pair that is missing, printed twice with different values, or not a finite number
+    raises ValueError, so that a device left out of a deck never passes as a match.
+    """
+    wanted = {(device.lower(), parameter.lower()) for device, parameter in vectors}
+    found = {}
+    for line in text.splitlines():
+        match = _PRINTED.match(line.strip())
+        if not match:
+            continue
+        key = (match.group(1).lower(), match.group(2).lower())
+        if key not in wanted:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise ValueError(f"@{key[0]}[{key[1]}] is not a number: {match.group(3)!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"@{key[0]}[{key[1]}] is not finite: {match.group(3)!r}")
+        if key in found and found[key] != value:
+            raise ValueError(f"@{key[0]}[{key[1]}] printed twice, {found[key]} and {value}")
+        found[key] = value
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise ValueError(f"{len(missing)} device parameters missing from the log, first @{missing[0][0]}[{missing[0][1]}]")
+    return found

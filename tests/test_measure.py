@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from malrit.measure import code_from_levels, logic_level, parse_figures, rate_msps
+from malrit.measure import code_from_levels, logic_level, parse_figures, printed_parameters, rate_msps
 
 LOG = """
 Circuit: * Malrit t700ps at tt
@@ -57,3 +57,27 @@ def test_rate_from_start_to_ready():
     assert math.isclose(rate_msps(80e-9, 1080e-9), 1.0)
     with pytest.raises(ValueError):
         rate_msps(580e-9, 80e-9)
+
+
+PRINTED = """
+@n.xcore.x0.nsg13_lv_nmos[w] = 1.002830e-06
+@n.xcore.x0.nsg13_lv_nmos[delvto] = -1.53348e-03
+Error: no such device or model name n.xcore.x9.nsg13_lv_pmos
+"""
+
+
+def test_printed_parameters_reads_each_device_parameter():
+    vectors = [("n.xcore.x0.nsg13_lv_nmos", "w"), ("n.xcore.x0.nsg13_lv_nmos", "delvto")]
+    assert printed_parameters(PRINTED, vectors) == {("n.xcore.x0.nsg13_lv_nmos", "w"): 1.00283e-6,
+                                                    ("n.xcore.x0.nsg13_lv_nmos", "delvto"): -1.53348e-3}
+
+
+@pytest.mark.parametrize("text, vectors", [
+    (PRINTED, [("n.xcore.x9.nsg13_lv_pmos", "w")]),
+    (PRINTED.replace("1.002830e-06", "nan"), [("n.xcore.x0.nsg13_lv_nmos", "w")]),
+    (PRINTED.replace("1.002830e-06", "1.00283e-0x"), [("n.xcore.x0.nsg13_lv_nmos", "w")]),
+    (PRINTED + "@n.xcore.x0.nsg13_lv_nmos[w] = 2.0e-06\n", [("n.xcore.x0.nsg13_lv_nmos", "w")]),
+])
+def test_printed_parameters_refuses_missing_garbled_or_doubled(text, vectors):
+    with pytest.raises(ValueError):
+        printed_parameters(text, vectors)

@@ -192,6 +192,7 @@ commit that made them:
 | `make carry-steps` | r at both codes of every carry of the binary trim bits at ss, 1.08 V, 85 C | doc/carry_steps.rst |
 | `make nand-share` | r at code 128 at tt, as designed and with both NANDs at beta 1 | doc/nand_share.rst |
 | `make start-phases` | the whole macro converting 0.9 ns at four phases of the clock at ss_cold | doc/start_phases.rst |
+| `make search` | `search_trim` on whole-macro conversions at tt, written as a host writes `trim`, on the nominal die and on the seed farthest from 14 ps at code 128, then 0.7, 0.9 and 1.1 ns on that seed | doc/search_record.rst |
 
 ## Core layout
 
