@@ -123,11 +123,12 @@ start-phases: extract logic
 
 # The product's trim search on whole-macro conversions at tt, on the nominal die and on the ring
 # bench's seed farthest from 14 ps at code 128, then 0.7, 0.9 and 1.1 ns on that seed at its code,
-# two runs at a time, outside CI; writes doc/search_record.rst
+# two runs at a time, outside CI; writes doc/search_record.rst. With --corner tt the ring's rows of
+# the other corners are judged on tt figures and miss, so signoff's exit status is not used, and the
+# script checks each seed's run itself.
 search: extract logic
 	mkdir -p build/search
-	signoff sim signoff/malrit.toml ring --corner tt --samples 12 -j 2 --out build/search/ring > build/search/ring.log 2>&1 \
-	    || { echo "the ring bench on 12 seeds failed, see build/search/ring.log"; exit 1; }
+	signoff sim signoff/malrit.toml ring --corner tt --samples 12 -j 2 --out build/search/ring > build/search/ring.log 2>&1 || true
 	$(PYTHON) scripts/search_macro.py build/search/ring/spec/ring
 
 # Shrink of the extracted core at code 128 as designed and with both NANDs at beta 1, outside
