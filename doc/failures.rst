@@ -401,3 +401,16 @@ Gear integration it ran to its end in 777 s and gave 71.7 pC from the start to t
 35.5 uA armed, against 73.2 pC and 37.9 uA of the trapezoidal deck of the CI run of commit
 465bb20, which had 116 passes. The logic deck now uses Gear integration, and the power bench at
 tt, whose conversion gives this pass count on the present core, is the case that shows it.
+
+Mismatch seeds of the whole macro were other dies than the ring bench's
+------------------------------------------------------------------------
+
+A seed names a draw of the kit's mismatch models, and ngspice draws each transistor's values in
+the order of the flattened netlist. The ring bench instantiates the core first, while the macro
+instantiates the power header and the pulse latch ahead of it. With the header of seed 1, every
+one of the core's 304 transistors had other values of w, l, delvto and factuo in a whole-macro
+deck than in the ring bench's deck of that seed, so a seed chosen from the ring bench would have
+been simulated in the macro as another die. ``make search`` therefore writes the macro's
+subcircuit with the core's instance first, and it compares the draws of every transistor of the
+core in each of its decks with the ring bench's deck of the seed before it simulates, and stops
+if any differs.

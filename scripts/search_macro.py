@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim search on the whole macro"""
 
+import json
 import os
 import re
 import shutil
@@ -321,9 +322,10 @@ def die_lines(die, ring_code, ring_ps):
         except ValueError:
             r = "none"
         decision = steps[index].decision if index < len(steps) else "not returned"
+        written = call["code"] != call["from"]
         rows.append((index + 1, call["from"], call["code"], reference, int(call["flags"][0]), double,
-                     int(call["flags"][1]), r, decision, f"{call.get('write_to_fall_ns', 0):.3g}",
-                     f"{call.get('write_to_ready_ns', 0):.3g}", f"{call['cpu']:.0f}"))
+                     int(call["flags"][1]), r, decision, f"{call['write_to_fall_ns']:.3g}" if written else "",
+                     f"{call['write_to_ready_ns']:.3g}" if written else "", f"{call['cpu']:.0f}"))
     lines += table(rows, ("Step", "From", "Code", "Tref", "over", "2Tref", "over", "r (ps)", "Decision",
                           "Write to fall (ns)", "Write to ready (ns)", "CPU (s)"))
     lines.append("")
@@ -334,12 +336,43 @@ def die_lines(die, ring_code, ring_ps):
                     ("Conversions of the pair", die.result.conversions)]
     else:
         figures.append(("Search", die.error or "not run"))
-    figures += [("Ring bench's code on the core alone", f"{ring_code} ({ring_ps:.3f} ps)"),
-                ("CPU time", f"{die.cpu:.0f} s in {len(die.calls) + bool(die.final)} runs")]
+    figures.append(("Ring bench's code on the core alone", f"{ring_code} ({ring_ps:.3f} ps)"))
+    if die.result:
+        figures.append(("Code found less the ring bench's", f"{die.result.code - ring_code:+d}"))
+    figures += protocol(die.calls)
+    runs = f"{len(die.calls)} run" + "s" * (len(die.calls) != 1)
+    figures.append(("CPU time of the search", f"{sum(call['cpu'] for call in die.calls):.0f} s in {runs}"))
     if die.result and die.error:
         figures.append(("Failure", die.error))
     lines += table(figures, ("Figure", "Value"))
     return lines + [""]
+
+
+def protocol(calls):
+    """Ranges of the host's edges over a die's decks, each against its rise of ready."""
+    writes = [call["write_after_ready_ns"] for call in calls if "write_after_ready_ns" in call]
+    falls = [call["write_to_fall_ns"] for call in calls if "write_to_fall_ns" in call]
+    starts = [delay for call in calls for delay in call["start_after_ready_ns"]]
+    spans = []
+    for name, values in (("Write after ready", writes), ("Write to the fall of ready", falls),
+                         ("Start after ready", starts)):
+        if values:
+            spans.append((name, f"{min(values):.3f} to {max(values):.3f} ns"))
+    return spans
+
+
+def keep(path, commit, chosen, dice):
+    """Write every deck's figures, so that a run outlives a fault in the record."""
+    results = {"commit": commit, "seed": chosen, "dice": []}
+    for die in dice:
+        entry = {"name": die.name, "calls": die.calls, "cpu": die.cpu, "error": die.error,
+                 "code": die.result.code if die.result else None,
+                 "resolution_ps": die.result.calibration.resolution_s * 1e12 if die.result else None}
+        if die.final:
+            entry["final"] = dict(die.final, calibration=[die.final["calibration"].resolution_s,
+                                                          die.final["calibration"].offset_s])
+        results["dice"].append(entry)
+    path.write_text(json.dumps(results, indent=1, default=str) + "\n")
 
 
 def write_record(commit, seeds, candidates, chosen, dice, ring, checks, extra_cpu):
@@ -380,12 +413,18 @@ def write_record(commit, seeds, candidates, chosen, dice, ring, checks, extra_cp
               f"run of seed {chosen}.", ""]
     lines += die_lines(nominal, *ring)
     lines += die_lines(worst, int(seeds[chosen]["trim_code"]), seeds[chosen]["resolution_ps"])
-    if worst.final:
+    lines += ["Conversions at the code found", "-----------------------------", ""]
+    if not worst.final:
+        lines += [f"The three inputs were not converted, because the search on seed {chosen} failed.", ""]
+    else:
         final = worst.final
-        lines += ["Conversions at the code found", "-----------------------------", "",
-                  f"One deck of seed {chosen} writes code {final['code']} (from {final['from']}) and converts Tref, 2Tref, "
-                  "0.7, 0.9 and 1.1 ns,", f"each started {macro.FOLLOW_DELAY * 1e9:g} ns after ``ready`` rises. "
-                  "The two references calibrate the three inputs.", ""]
+        if final["code"] != final["from"]:
+            written = f"powers up at code {final['from']}, where the search left the die, and writes code {final['code']}"
+        else:
+            written = f"powers up at code {final['code']}, which the search converted last"
+        lines += [f"One deck of seed {chosen} {written}. It then converts Tref, 2Tref, 0.7, 0.9 and 1.1 ns,",
+                  f"each started {macro.FOLLOW_DELAY * 1e9:g} ns after ``ready`` rises, and the two references "
+                  "calibrate the three inputs.", ""]
         rows = [(f"{t * 1e9:g}", code, over, f"{error:+.3f}" if t in CHECKED else "reference")
                 for t, code, over, error in zip(REFERENCES + CHECKED, final["codes"], final["flags"],
                                                 [0.0, 0.0] + final["errors"])]
@@ -394,6 +433,8 @@ def write_record(commit, seeds, candidates, chosen, dice, ring, checks, extra_cp
             ("r", f"{picoseconds(final['calibration'].resolution_s)} ps"),
             ("Offset", f"{final['calibration'].offset_s * 1e9:.4f} ns"),
             ("Worst error", f"{final['worst']:.3f} LSB"),
+            ("Start after ready", f"{min(final['start_after_ready_ns']):.3f} to "
+                                  f"{max(final['start_after_ready_ns']):.3f} ns"),
             ("CPU time", f"{final['cpu']:.0f} s"),
         ], ("Figure", "Value")), ""]
     total = nominal.cpu + worst.cpu + extra_cpu
@@ -474,6 +515,7 @@ def main():
     # Search both dice side by side, then convert on the seed at its code
     with ThreadPoolExecutor(JOBS) as pool:
         done = list(pool.map(lambda die: run_die(die, netlist, die.seed is not None), dice))
+    keep(out / "results.json", commit, chosen, done)
     write_record(commit, seeds, candidates, chosen, done, (ring_code, ring_ps), checks, extra_cpu)
     failed = [die for die in done if die.error]
     if failed:
