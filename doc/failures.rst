@@ -488,3 +488,16 @@ row and a word is loaded only when both samples agree. A torn sample is never lo
 word then differs from the held one in ARMED and is loaded by a new clear. The logic bench tears
 writes 20 ps before, at and 20 ps after a sampling edge, and a copy of the logic that loads from
 one sample failed those cases.
+
+Mismatch seeds of the whole macro were other dies than the ring bench's
+------------------------------------------------------------------------
+
+A seed names a draw of the kit's mismatch models, and ngspice draws each transistor's values in
+the order of the flattened netlist. The ring bench instantiates the core first, while the macro
+instantiates the power header and the pulse latch ahead of it. With the header of seed 1, every
+one of the core's 304 transistors had other values of w, l, delvto and factuo in a whole-macro
+deck than in the ring bench's deck of that seed, so a seed chosen from the ring bench would have
+been simulated in the macro as another die. ``make search`` therefore writes the macro's
+subcircuit with the core's instance first, and it compares the draws of every transistor of the
+core in each of its decks with the ring bench's deck of the seed before it simulates, and stops
+if any differs.
