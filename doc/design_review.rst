@@ -68,8 +68,10 @@ First review
      - high
      - The mismatch spread is printed by the 12-seed ring run. Device sizing for sigma of r
        at most r/3, and the row that every seed shrinks, belong to the corners work.
-     - ``ring`` 12-seed run, stretch row ``resolution_sigma`` (exists). Row that every
-       seed shrinks and a convert run on the worst seed (pending).
+     - ``ring`` 12-seed run, stretch row ``resolution_sigma`` and row ``seed_window``
+       (exist). ``make search`` converts 0.7, 0.9 and 1.1 ns through the whole macro on the
+       seed farthest from 14 ps after the product's own search, within 0.83 LSB
+       (doc/search_record.rst).
    * - R7
      - About 40 flip-flops on the free-running clock drew about twice the control's power
        share.
@@ -167,8 +169,9 @@ Review of the first cut and of the trim
        code. The drawn core's seeds spread 13.25, 22.5 and 8.65 ps at tt, ss_cold and ff_hot,
        and the trim loads at 0.34 µm cover 3.5 sigma of them at every corner (rows
        ``trim_range_*``).
-     - Row ``seed_window`` on the 12 seeds of ``ring`` after their search (exists). The
-       worst-seed conversion through the whole macro is *pending*.
+     - Row ``seed_window`` on the 12 seeds of ``ring`` after their search (exists). ``make
+       search``, the product's search and three conversions through the whole macro on the
+       worst seed (code 175, errors -0.17, -0.50 and -0.83 LSB, doc/search_record.rst).
    * - F2
      - No inverter ratio met the corner spread and the supply row together.
      - high
