@@ -7,6 +7,20 @@ CODE_BITS = 10
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
+def _store(found, key, label, raw):
+    """Keep one printed value under key, failing on a value that is not a finite number or
+    that contradicts one printed before."""
+    try:
+        value = float(raw)
+    except ValueError:
+        raise ValueError(f"{label} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{label} is not finite: {raw!r}")
+    if key in found and found[key] != value:
+        raise ValueError(f"{label} printed twice, {found[key]} and {value}")
+    found[key] = value
+
+
 def parse_figures(text, names):
     """Read `name = value` lines from an ngspice log and return the named values.
 
@@ -19,15 +33,7 @@ def parse_figures(text, names):
         if not match or match.group(1) not in names:
             continue
         name, raw = match.groups()
-        try:
-            value = float(raw)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {raw!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {raw!r}")
-        if name in found and found[name] != value:
-            raise ValueError(f"{name} printed twice, {found[name]} and {value}")
-        found[name] = value
+        _store(found, name, name, raw)
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"missing from the log: {', '.join(missing)}")
@@ -61,7 +67,6 @@ def rate_msps(start_s, ready_s):
     return 1e-6 / period
 
 
-
 _PRINTED = re.compile(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
 
 
@@ -79,17 +84,8 @@ def printed_parameters(text, vectors):
         if not match:
             continue
         key = (match.group(1).lower(), match.group(2).lower())
-        if key not in wanted:
-            continue
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise ValueError(f"@{key[0]}[{key[1]}] is not a number: {match.group(3)!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"@{key[0]}[{key[1]}] is not finite: {match.group(3)!r}")
-        if key in found and found[key] != value:
-            raise ValueError(f"@{key[0]}[{key[1]}] printed twice, {found[key]} and {value}")
-        found[key] = value
+        if key in wanted:
+            _store(found, key, f"@{key[0]}[{key[1]}]", match.group(3))
     missing = sorted(wanted - set(found))
     if missing:
         raise ValueError(f"{len(missing)} device parameters missing from the log, first @{missing[0][0]}[{missing[0][1]}]")
