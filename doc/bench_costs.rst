@@ -369,3 +369,9 @@ now take together, and the bench's wall time is now that of its longest deck. Th
 10.9 ps instead of about 14 ps (139 passes against 108) and converts the references once more
 before its chain. Its two decks run one after the other, about 28 minutes without load, which
 is the longest single path of the sign-off run.
+
+The ``.ci/run`` of commit 3d1cb9d on a fresh clone took 235 CPU-minutes for both sign-off runs,
+by the shell's ``times``, and 45 minutes on 8 cores. The benches' own ``cpu_minutes`` were
+convert 27.8, 17.7 and 39.6 at tt, ss_cold and ff_hot, power 37.3, rate 27.7, sequence 16.6,
+late 7.0, 6.1 and 7.0, and held 2.29. The macro's rows took 2384 s of that run, and the last of
+them to finish was the rate bench, whose two decks run one after the other.

@@ -379,5 +379,6 @@ Review of the redrawn core
      - New cases ride on short decks (the short intervals on ``late``, the armed write on the
        trim change deck of ``sequence``), and the full-scale input of ``convert`` at ff_hot,
        whose chain set that bench's wall time, runs in a deck of its own.
-     - The CI time of each landing. The plan's 150 CPU-minutes stays pending as
+     - The CI time of each landing: the clean-clone run of commit 3d1cb9d took 45 minutes
+       on 8 cores and 235 CPU-minutes. The plan's 150 CPU-minutes stays pending as
        ``cpu_budget``.

@@ -131,62 +131,65 @@ and the rate bench converts where the r solved from its own references is at mos
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 417c522 (8 cores,
-58 minutes), read from `build/signoff/malrit/report.json` (bench, corner). Every transistor
-figure simulates the drawn core's extracted netlist (capacitance only, fingers merged) with the
-other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with only the model and
-flow rows open, and the core's own run ended `SIGNOFF PASS`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 3d1cb9d (8 cores,
+45 minutes), read from `build/signoff/malrit/report.json` and `spec/values.csv` (bench, corner).
+Every transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
+merged) with the other blocks on their schematics. The macro's run ended `SIGNOFF OPEN`, with
+only the model and flow rows open, and the core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
-| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.44 to 14.44 ps (ring) | met |
+| Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.55 to 14.45 ps (ring) | met |
 | Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 18.0%, 15.80 and 13.27 ps (supply, tt) | met |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 0.5 LSB over the three corners (convert) | met |
-| Conversion rate at 2 ns, ss at -40 C | at least 1 MS/s | 1.54 MS/s (rate, ss_cold) | met |
-| Wake-up from enable to ready | at most 50 ns | 29.3 to 34.6 ns (wake) | met |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 0.83 LSB over the three corners (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C, at the guard band's low edge | at least 1 MS/s | 1.156 MS/s at 10.91 ps, code 115 (rate, ss_cold) | met |
+| Wake-up from enable to ready | at most 50 ns | 34.3 to 39.6 ns (wake) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.421 mW, of which 0.105 mW logic (power, tt) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.435 mW, of which 0.120 mW logic (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
 | Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.78 to 6.44 ns (ring) | met |
 | Trim range, r at code 0 and 255 | tt -56.0 and 84.0 ps, ss_cold -87.3 and 115.3 ps, ff_hot -34.7 and 62.7 ps (3.5 sigma of 12 seeds) | tt -74.7 and 98.6 ps, ss_cold -92.7 and 135.0 ps, ff_hot -63.0 and 83.2 ps, worst of both temperatures (ring) | met |
 | Mean trim step | at most 2 ps | 0.57 to 1.11 ps (ring) | met |
+| Landing of the trim search, corners and 12 seeds | within one mean trim step of 14 ps | 0.11 to 0.52 steps at the corners, 0.01 to 0.98 steps on the seeds (ring) | met |
 | Code found at 27 C held at -40 and 85 C, and at 1.08 and 1.32 V | 7 to 21 ps | 12.49, 18.64, 15.80 and 13.27 ps (held, supply, tt) | met |
-| 12 mismatch seeds after their own search | 7 to 21 ps each | 12.50 to 16.03 ps (ring, tt) | met |
-| Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 to 1 code (convert) | met |
+| 12 mismatch seeds after their own search | 7 to 21 ps each | 13.35 to 14.73 ps (ring, tt) | met |
+| Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 codes (convert) | met |
 | Late stops flagged | 0 errors | 0 at every corner (late) | met |
-| Full-scale code on the calibrated line | within 1.5 LSB | 0 LSB (convert, ff_hot); 0.67 LSB (rate, ss_cold); 0 LSB (power, tt) | met |
-| Sequence cases and the trim write during a conversion | 0 errors | 0 (sequence, tt) | met |
+| Intervals of 0.05, 0.15 and 0.3 ns | at most 1.5 LSB above the line, over low | 0 to 0.5 LSB, no over flag, at every corner (late) | met |
+| Full-scale code on the calibrated line | within 1.5 LSB | 0.33 LSB (convert, ff_hot); 0.67 LSB (rate, ss_cold); 1.33 LSB (power, tt) | met |
+| Sequence cases, a trim write during a conversion and one while armed | 0 errors, within 1 code | 0 (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Model against the ring, code noise | within 10%, at most 0.5 LSB | the model is not built | pending |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
-| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 7.2% after the search (ring, tt) | missed (stretch) |
+| Sigma over mean of the resolution, 12 seeds (stretch) | at most 5% | 2.75% after the search (ring, tt) | met (stretch) |
 | Core area (stretch) | none | 11891 um2 (bounding box of core) | measured |
 
-The power run converted 2 ns into 117, on the line of its references (19 and 61 for 0.6 and
-1.2 ns). Both sign-off runs took 322 CPU-minutes by the shell's `times`, against the budget of
-150, which stays pending. The conversions that the binding rows need cost more than 150
-CPU-minutes on their own (doc/bench_costs.rst).
+The power run converted 2 ns into 117, 1.33 LSB below the line of its references (18 and 61 for
+0.6 and 1.2 ns). The rate run converted 2 ns into 139, with references of 10 and 65. Both
+sign-off runs took 235 CPU-minutes by the shell's `times`, against the budget of 150, which
+stays pending. The conversions that the binding rows need cost more than 150 CPU-minutes on
+their own (doc/bench_costs.rst).
 
 ## Benches
 
 Each bench prints its figures as `name = value` and its CPU time. Decks feed every input
 and the clock through 50 ohm with 50 ps edges and load each block with its next stage. The last
-column gives each bench's share of the CI run of commit 417c522: the `cpu_minutes` that a command
+column gives each bench's share of the CI run of commit 3d1cb9d: the `cpu_minutes` that a command
 bench prints over its ngspice runs, or for a deck bench the sum of ngspice's analysis time, which
 is wall time on the loaded machine.
 
 | Bench | Circuit | Figures | Corners | CPU-minutes in CI |
 |---|---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code, a second code on the line through it and the end code across 14 ps, and the nearer of the two kept | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_residual_steps (distance from 14 ps in mean trim steps), trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 15.0 (analysis time, 18 runs) |
-| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 2.1 (analysis time) |
-| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 3.93 |
-| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain, 1.1, 1.2 and 0.6 ns in another and 2 ns alone at ff, each 0.1 ns after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 46.8, 32.4 and 58.1 |
-| late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 14.2 |
-| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion, then a write of 128 while armed and idle and two 0.6 ns conversions | code errors against plain 0.5 ns conversions and of the armed write against the next conversion, false starts | tt | 21.3 |
-| rate | whole macro at the guard band's low edge: the ring search for 11 ps, Tref and 2Tref converted at its code, and the code moved by their r's difference from the ring's along the search's points; then a 2 ns conversion, Tref and 2Tref, each 0.1 ns after `ready` | rate_msps, code_error_lsb, calibrated_resolution_ps (at most 11 ps) | ss_cold | 27.4 |
-| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 46.8 |
-| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 11.6 (analysis time) |
-| leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.3 (analysis time) |
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code, a second code on the line through it and the end code across 14 ps, and the nearer of the two kept | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_residual_steps (distance from 14 ps in mean trim steps), trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 7.9 (analysis time, 18 runs) |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 1.3 (analysis time) |
+| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 2.29 |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain, 1.1, 1.2 and 0.6 ns in another and 2 ns alone at ff, each 0.1 ns after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 27.8, 17.7 and 39.6 |
+| late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 7.0, 6.1 and 7.0 |
+| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion, then a write of 128 while armed and idle and two 0.6 ns conversions | code errors against plain 0.5 ns conversions and of the armed write against the next conversion, false starts | tt | 16.6 |
+| rate | whole macro at the guard band's low edge: the ring search for 11 ps, Tref and 2Tref converted at its code, and the code moved by their r's difference from the ring's along the search's points; then a 2 ns conversion, Tref and 2Tref, each 0.1 ns after `ready` | rate_msps, code_error_lsb, calibrated_resolution_ps (at most 11 ps) | ss_cold | 27.7 |
+| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 37.3 |
+| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 12.7 (analysis time) |
+| leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.4 (analysis time) |
 | logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | no ngspice run (Icarus) |
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
@@ -243,12 +246,12 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The core's run in the CI run of commit 417c522 ended `SIGNOFF PASS`:
+count. The core's run in the CI run of commit 3d1cb9d ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
-| Resolution after the trim search (ps) | 14.39 / 13.55 | 13.44 / 14.32 | 13.94 / 14.44 |
-| Code found | 131 / 122 | 120 / 116 | 134 / 123 |
+| Resolution after the trim search (ps) | 13.81 / 13.55 | 14.45 / 14.32 | 13.94 / 13.70 |
+| Code found | 130 / 122 | 121 / 116 | 134 / 122 |
 | r at code 0 and 255 (ps) | -74.7, 98.6 / -90.9, 127.5 | -92.7, 135.0 / -114.7, 168.0 | -63.0, 83.2 / -74.3, 109.2 |
 | Loop delay at code 0 and 255 (ns) | 3.80, 3.88 / 4.38, 4.49 | 5.67, 5.78 / 6.30, 6.44 | 2.78, 2.86 / 3.30, 3.40 |
 
