@@ -4,8 +4,8 @@
 import os
 import sys
 
-from macro import (DEFAULT_TRIM, FOLLOW_DELAY, PULSE, ROOT, T_START, Case, chain, conversion, conversion_time, corner, find_trim, pass_counts,
-                   reads, report_cpu, run_all)
+from macro import (DEFAULT_TRIM, FOLLOW_DELAY, PULSE, ROOT, T_START, Case, chain, conversion, conversion_time,
+                   corner, find_trim, pass_counts, reads, report_cpu, run_all)
 
 sys.path.insert(0, str(ROOT))
 from malrit.calibration import code_steps, error_lsb, solve  # noqa: E402

@@ -69,7 +69,6 @@ class Case:
     follow_delay: float = 0.0
     idle_after: float = 0.0
     trim: int = DEFAULT_TRIM
-    trim_change: tuple = None
     # (rise of ready, delay after it, code): host writes timed from ready
     trim_writes: list = field(default_factory=list)
     # rise of ready that starts each followed conversion, where a write adds a rise
@@ -167,7 +166,7 @@ def deck(case, process, vdd, header, netlist):
         f"vstop stop_{source} 0 pwl({pwl(case.stops, vdd, tstop)})",
         f"rstop stop_src stop {SOURCE_OHMS}",
     ]
-    lines += trim_sources(case, vdd, tstop)
+    lines += trim_sources(case, vdd)
     if case.trim_writes and not case.follow:
         raise SystemExit(f"error: {case.name}: trim writes timed from ready need a chained deck")
     lines += [
@@ -222,28 +221,11 @@ def deck(case, process, vdd, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def trim_sources(case, vdd, tstop):
-    """Trim pins through 50 ohm, from DC, or from PWL for the bits that a code change moves."""
-    if case.trim_writes:
-        return timed_trim_sources(case, vdd)
-    at, code = case.trim_change or (tstop, case.trim)
-    lines = [f"* trim code {case.trim}" + (f", then {code} from {at * 1e9:.4g} ns" if code != case.trim else "")]
-    for bit, pin in enumerate(TRIM_PINS):
-        level = vdd * (case.trim >> bit & 1)
-        if (code ^ case.trim) >> bit & 1:
-            new = vdd - level
-            lines.append(f"v{pin} {pin}_src 0 pwl(0 {level:.6g} {at:.6g} {level:.6g} "
-                         f"{at + EDGE:.6g} {new:.6g} {tstop:.6g} {new:.6g})")
-        else:
-            lines.append(f"v{pin} {pin}_src 0 {level:.6g}")
-        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
-    return lines
-
-
-def timed_trim_sources(case, vdd):
-    """Trim pins through 50 ohm, each bit stepped by the writes that move it."""
+def trim_sources(case, vdd):
+    """Trim pins through 50 ohm, each bit held at its code or stepped by the writes that move it."""
     codes = [case.trim] + [code for _, _, code in case.trim_writes]
-    lines = ["* trim code " + ", then ".join(str(code) for code in codes) + ", each write timed from ready"]
+    lines = ["* trim code " + ", then ".join(str(code) for code in codes)
+             + (", each write timed from ready" if case.trim_writes else "")]
     for bit, pin in enumerate(TRIM_PINS):
         levels = [code >> bit & 1 for code in codes]
         terms = [f"{vdd * levels[0]:.6g}"]

@@ -69,7 +69,7 @@ def logic_deck(vdd, header, netlist, passes, loop, stop_at, code):
     edges.append((stop_at, edges[-1][1]))
     bit0_n = " ".join(f"{t:.6g} {v:.6g}" for t, v in edges)
     measures = "\n".join(window_measures(vdd))
-    pins = "\n".join(trim_sources(Case("logic", [], [], trim=code), vdd, stop_at))
+    pins = "\n".join(trim_sources(Case("logic", [], [], trim=code), vdd))
     return f"""* Malrit logic power at tt
 .include {header}
 .include {netlist}

@@ -6,12 +6,11 @@ import sys
 from macro import FOLLOW_DELAY, ROOT, chain, corner, reads, report_cpu, run_all, trim_search
 
 sys.path.insert(0, str(ROOT))
-from malrit.calibration import GUARD_BAND_S, error_lsb, solve  # noqa: E402
+from malrit.calibration import GUARD_BAND_S, TRIM_MAX, error_lsb, solve  # noqa: E402
 from malrit.measure import parse_figures, rate_msps  # noqa: E402
 
 FULL_SCALE = 2e-9
 REFERENCES = [0.6e-9, 1.2e-9]
-TRIM_MAX = 255
 
 
 def ring_points(found):
