@@ -521,8 +521,6 @@ def mismatch_items(delays, devices, kinds, ring, coefficients):
         stage_delay = delays[stage]
         for label, names in SWITCHING[cell].items():
             delay = stage_delay.tphl if label == "n" else stage_delay.tplh
-            # a falling output edge at an even node widens the pulse there
-            sign = model.polarity(stage) * (1 if label == "n" else -1)
             kit = "nmos" if label == "n" else "pmos"
             # devices in series share the drive, so each moves the delay by its share
             share = 1 / len(names)
@@ -530,9 +528,9 @@ def mismatch_items(delays, devices, kinds, ring, coefficients):
                 ratio = sum(abs(devices[f"dev_{kind}_{device}_{label}_{point}_gm"]
                                 / devices[f"dev_{kind}_{device}_{label}_{point}_ids"]) for point in ("full", "half")) / 2
                 w, l = devices[f"dev_{kind}_{device}_{label}_full_w"], devices[f"dev_{kind}_{device}_{label}_full_l"]
-                items.append(model.Sensitivity(stage, device, "delvto", 1.0, sign * share * delay * ratio,
+                items.append(model.Sensitivity(stage, device, "delvto", 1.0, share * delay * ratio,
                                                model.mismatch_sigma(coefficients[kit, "delvto"], w, l)))
-                items.append(model.Sensitivity(stage, device, "factuo", 1.0, sign * share * delay,
+                items.append(model.Sensitivity(stage, device, "factuo", 1.0, share * delay,
                                                model.mismatch_sigma(coefficients[kit, "factuo"], w, l)))
     return items
 
@@ -602,7 +600,7 @@ def main():
     if missing:
         raise SystemExit(f"error: $SIGNOFF_NETLIST holds no {', '.join(missing)}; list them in the bench's cell")
 
-    # simulate the cells as the extraction does: its wiring, no estimate
+    # swap the kit's wiring estimate for the extracted wiring, as the extracted core does
     cells = folder / "cells_post_layout.spice"
     cells.write_text(post_layout(text))
     ring = Ring(leaves)

@@ -72,6 +72,10 @@ First review
        (exist). ``make search`` converts 0.7, 0.9 and 1.1 ns through the whole macro on the
        seed farthest from 14 ps after the product's own search, within 0.83 LSB
        (doc/search_record.rst).
+       The ``model`` bench gives sigma of r from each stage's delays, its devices' gm/I and
+       the kit's mismatch coefficients: 11.5, 21.3 and 7.7 ps at tt, ss_cold and ff_hot at
+       code 128 (``signoff sim`` at commit 5379973), against 15.90, 26.94 and 11.89 ps from
+       the 12 seeds of ``make seeds``. The model leaves out the trim loads' own mismatch.
    * - R7
      - About 40 flip-flops on the free-running clock drew about twice the control's power
        share.

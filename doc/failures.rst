@@ -501,3 +501,28 @@ been simulated in the macro as another die. ``make search`` therefore writes the
 subcircuit with the core's instance first, and it compares the draws of every transistor of the
 core in each of its decks with the ring bench's deck of the seed before it simulates, and stops
 if any differs.
+
+Model counted the wiring twice
+------------------------------
+
+The model first simulated each ring stage from the schematic cells and added every node's wire
+capacitance from the extracted core. At tt and code 128 it gave r = 15.0 ps and a loop of
+4.91 ns, against 14.03 ps and 4.15 ns on the extracted ring. The kit's MOS models add their own
+estimate of the wiring (overlap and fringe capacitance) unless an instance sets
+``pre_layout=0``, which the extracted netlist does on every device, so the model had counted
+the wiring twice. The extracted core without its capacitors ran a loop of 2.91 ns, and the
+schematic ring without them 3.69 ns. The model now gives the cells' devices
+``pre_layout=0`` as the extraction does, and the same windows then gave 4.115 ns.
+
+Model lost the level tap's coupling
+-----------------------------------
+
+With the wiring counted once, the model gave 12.69 ps at tt (9.6% low), 19.31 ps at ss_cold and
+16.81 ps at ff_hot, against 14.03, 20.48 and 17.87 ps on the extracted ring. Comparing the width
+that each stage takes off a pulse in the first pass of the extracted ring put most of the 1.3 ps
+at nodes 41 to 44, where the level tap and its dummy sit. The model had tied every extracted
+capacitor that did not join two ring nodes of a window to ground, but the drawn ``ring_level``
+wire and the taps' inner nets switch with the ring, one stage apart. Each cell on a ring node is
+now written out device by device in its window, with its inner nets named as the extraction
+names them, so each capacitor reaches the net that it joins. The model then agreed within 2.5%
+at every corner.

@@ -191,6 +191,7 @@ is wall time on the loaded machine.
 | wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 12.7 (analysis time) |
 | leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.4 (analysis time) |
 | logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | no ngspice run (Icarus) |
+| model | every ring stage in a window of its own (two stages before it, two after, each node with its cells and extracted wiring) at codes 128, 0 and 255; every stage at its switching point under `.noise`; one pass unrolled for the narrowest surviving pulse; and the extracted ring at code 128 | resolution_ps (the model's r), ring_resolution_ps, resolution_error_pct, first_order_ps (the two NANDs in the first-order form), loop_ns, trim_low_ps, trim_high_ps, trim_step_ps, offset_ps, shortest_counted_ps, pass_jitter_fs, code_noise_lsb (estimate from `.noise`), sigma_r_ps | every corner | CI_MODEL |
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
