@@ -30,8 +30,8 @@ STAGE_DEVICES = {"ring_inv": {"n": ["xn"], "p": ["xp"]},
 SWITCHING = {"ring_inv": {"n": ["xn"], "p": ["xp"]},
              "ring_nand": {"n": ["xna", "xnb"], "p": ["xpa"]}}
 # operating points: output held at y with the input at a, both as shares of the supply
-OPERATING_POINTS = {"n_full": (1.0, 1.0), "n_half": (1.0, 0.5), "n_low": (0.8, 1.0),
-                    "p_full": (0.0, 0.0), "p_half": (0.0, 0.5), "p_low": (0.2, 0.0)}
+OPERATING_POINTS = {"n_full": (1.0, 1.0), "n_half": (1.0, 0.5), "n_fit": (0.7, 1.0), "n_low": (0.5, 1.0),
+                    "p_full": (0.0, 0.0), "p_half": (0.0, 0.5), "p_fit": (0.3, 0.0), "p_low": (0.5, 0.0)}
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 # Noise slower than 1/(2 pi 2 ns) moves both edges of a pulse within full scale alike and
 # cancels in its width, so the .noise band starts there.
@@ -539,12 +539,12 @@ def first_order_figure(devices, kinds, ring, vdd, charge):
     """The two NANDs' shrink in the first-order form, from the ring inverter's devices."""
     inverter = kinds[("ring_inv", ())]
 
-    # fit I = k/2 (VGS - VT)^2 through full and 80% gate drive in saturation
+    # fit I = k/2 (VGS - VT)^2 through 50 and 70% gate drive in saturation, below velocity saturation
     def square_law(device, label):
-        full = math.sqrt(abs(devices[f"dev_{inverter}_{device}_{label}_full_ids"]))
+        high = math.sqrt(abs(devices[f"dev_{inverter}_{device}_{label}_fit_ids"]))
         low = math.sqrt(abs(devices[f"dev_{inverter}_{device}_{label}_low_ids"]))
-        k = 2 * ((full - low) / (0.2 * vdd)) ** 2
-        return k, vdd - full * math.sqrt(2 / k)
+        k = 2 * ((high - low) / (0.2 * vdd)) ** 2
+        return k, 0.7 * vdd - high * math.sqrt(2 / k)
 
     kn, vtn = square_law("xn", "n")
     kp, _ = square_law("xp", "p")
