@@ -366,15 +366,18 @@ def run(case, folder):
 def spice(name, path, folder):
     """Run one written deck in its folder; return its log text and CPU seconds."""
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
-                                 cwd=folder)
+    errors = folder / f"{name}.err"
+
+    # keep stderr apart, because its notes land inside half-written stdout lines
+    with open(log, "w") as out, open(errors, "w") as err:
+        child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=err, cwd=folder)
         _, status, usage = os.wait4(child.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
     CPU_SECONDS.append(cpu)
     text = log.read_text(errors="replace")
-    if status != 0 or "Error" in text and "simulation(s) aborted" in text:
-        raise RuntimeError(f"{name}: ngspice failed, see {log}")
+    both = text + errors.read_text(errors="replace")
+    if status != 0 or "Error" in both and "simulation(s) aborted" in both:
+        raise RuntimeError(f"{name}: ngspice failed, see {log} and {errors}")
     return text, cpu
 
 

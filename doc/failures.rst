@@ -526,3 +526,13 @@ wire and the taps' inner nets switch with the ring, one stage apart. Each cell o
 now written out device by device in its window, with its inner nets named as the extraction
 names them, so each capacitor reaches the net that it joins. The model then agreed within 2.5%
 at every corner.
+
+ngspice notes split a printed figure
+------------------------------------
+
+The command benches wrote ngspice's stderr into the same log as its stdout. Stdout is written
+in blocks, so a note on stderr could land inside a half-written line. At tt and -40 C the
+model's noise deck needs gmin stepping for its operating points, and 130 notes split the line
+``sigma_v_17 = 0.00106289`` after its first digit, so the bench stopped on an unreadable figure.
+The benches now keep stderr in a file of its own beside the log and look for an aborted run in
+both. tests/test_spice_log.py runs a stand-in for ngspice that splits a figure that way.
