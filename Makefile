@@ -11,7 +11,7 @@ PYTHON ?= python3
 COSIM_DIR := $(shell echo '$(CURDIR)/build/logic' | tr 'A-Z' 'a-z' | grep -qx '$(CURDIR)/build/logic' \
 	&& echo '$(CURDIR)/build/logic' || echo /tmp/malrit-cosim-$$(echo '$(CURDIR)' | cksum | cut -d' ' -f1))
 
-.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share start-phases search clean
+.PHONY: all setup logic tables core layout extract layout-plot test signoff demo blocks seeds crossings carry-steps nand-share start-phases search model-records clean
 
 all: logic tables core layout extract
 
@@ -135,6 +135,12 @@ search: extract logic
 # CI; writes doc/nand_share.rst
 nand-share: extract
 	$(PYTHON) scripts/nand_share.py build/layout/core_merged.spice doc/nand_share.rst
+
+# The model bench at tt, ss_cold and ff_hot, each at -40, 0, 27, 55 and 85 C with its process and
+# supply held, two corners at a time, outside CI; writes doc/model_record.rst and the transfer
+# curves in build/records
+model-records: extract
+	$(PYTHON) scripts/model_records.py
 
 # Project tests
 test: setup
