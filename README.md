@@ -219,6 +219,7 @@ commit that made them:
 | `make nand-share` | r at code 128 at tt, as designed and with both NANDs at beta 1 | doc/nand_share.rst |
 | `make start-phases` | the whole macro converting 0.9 ns at four phases of the clock at ss_cold | doc/start_phases.rst |
 | `make search` | `search_trim` on whole-macro conversions at tt, written as a host writes `trim`, on the nominal die and on the seed farthest from 14 ps at code 128, then 0.7, 0.9 and 1.1 ns on that seed | doc/search_record.rst |
+| `make model-records` | the model bench at every corner at -40, 0, 27, 55 and 85 C, with the trim code held at 128 | doc/model_record.rst: the model against the extracted ring, the transfer curve over 2 ns in 1 ps steps, the code noise against the interval, r against temperature |
 
 ## Core layout
 
