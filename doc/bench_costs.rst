@@ -375,3 +375,20 @@ by the shell's ``times``, and 45 minutes on 8 cores. The benches' own ``cpu_minu
 convert 27.8, 17.7 and 39.6 at tt, ss_cold and ff_hot, power 37.3, rate 27.7, sequence 16.6,
 late 7.0, 6.1 and 7.0, and held 2.29. The macro's rows took 2384 s of that run, and the last of
 them to finish was the rate bench, whose two decks run one after the other.
+
+Fifth round, the model
+----------------------
+
+The model bench simulates each ring stage in a window of its own, two stages either side, so
+its decks are short: the windows at code 128 and, in two smaller decks, those whose trim unit
+code 0 or 255 switches, then the noise deck, one pass unrolled for the narrowest surviving
+pulse, and one run of the extracted ring. It runs three decks at a time. The planted schematic
+fault reruns this bench alone at every corner.
+
+The ``.ci/run`` of commit 79fc79a on a fresh clone took 197 CPU-minutes for both sign-off runs,
+by the shell's ``times``, and 36 minutes on 8 cores. The model bench took 2.34, 2.65 and 2.15
+CPU-minutes at tt, ss_cold and ff_hot, and the faults check 107 s. The other benches' own
+``cpu_minutes`` were convert 21.4, 13.9 and 31.4, power 28.9, rate 21.1, sequence 12.7, late
+5.2, 4.7 and 5.0, and held 1.63. Their decks are the same as in the run of commit 3d1cb9d and
+gave the same figures, yet took 20 to 25% less CPU, so a bench's CPU time on this machine moves
+with the machine's load by that much, and the lower total is not a saving.

@@ -74,7 +74,7 @@ First review
        (doc/search_record.rst).
        The ``model`` bench gives sigma of r from each stage's delays, its devices' gm/I and
        the kit's mismatch coefficients: 11.5, 21.3 and 7.7 ps at tt, ss_cold and ff_hot at
-       code 128 (``signoff sim`` at commit 5379973), against 15.90, 26.94 and 11.89 ps from
+       code 128 (CI run of commit 79fc79a), against 15.90, 26.94 and 11.89 ps from
        the 12 seeds of ``make seeds``. The model leaves out the trim loads' own mismatch.
    * - R7
      - About 40 flip-flops on the free-running clock drew about twice the control's power
@@ -382,7 +382,10 @@ Review of the redrawn core
      - high
      - New cases ride on short decks (the short intervals on ``late``, the armed write on the
        trim change deck of ``sequence``), and the full-scale input of ``convert`` at ff_hot,
-       whose chain set that bench's wall time, runs in a deck of its own.
+       whose chain set that bench's wall time, runs in a deck of its own. The model simulates
+       single stages in short decks, about 2.5 CPU-minutes a corner, and its fault reruns
+       that bench alone.
      - The CI time of each landing: the clean-clone run of commit 3d1cb9d took 45 minutes
-       on 8 cores and 235 CPU-minutes. The plan's 150 CPU-minutes stays pending as
+       on 8 cores and 235 CPU-minutes, and that of commit 79fc79a, with the model bench and
+       its fault, 36 minutes and 197 CPU-minutes. The plan's 150 CPU-minutes stays pending as
        ``cpu_budget``.
