@@ -176,7 +176,8 @@ decks' CPU time moves by 20 to 25% with the machine's load (doc/bench_costs.rst)
 The model (`malrit/model.py`, bench `model`) sums each stage's rise and fall delays with its
 own load into r, and builds the trim range, the offset, the code noise and the random shrink
 from the same stage simulations. Its random shrink at code 128 is 11.5, 21.3 and 7.7 ps at tt,
-ss_cold and ff_hot, against 15.90, 26.94 and 11.89 ps from the 12 seeds of `make seeds`. It
+ss_cold and ff_hot, against 15.90, 26.94 and 11.89 ps from the 12 seeds of `make seeds` (their r at code 128
+interpolated between codes 0 and 255). It
 counts each device's threshold and mobility through the delay of the edge that the device drives
 and leaves out the trim loads' own mismatch. Which of these accounts for the lower figure was
 not traced. Its code noise is an estimate from `.noise`, because ngspice has no periodic
