@@ -148,6 +148,11 @@ class Ring:
         for node in {node_of(net) for net in pins.values()} - {None}:
             self.loads.setdefault(node, []).append((name, cell, pins, params))
 
+    def kind(self, stage):
+        """A stage's cell with its parameters, which stages of one kind share."""
+        _, cell, _, params = self.stages[stage]
+        return cell, tuple(sorted(params.items()))
+
     def extracted_name(self, node):
         """Name of a ring node in the flat extracted core."""
         return self.core_names.get(f"n{node}", f"xring_n{node}")
@@ -308,19 +313,17 @@ def substitute(expression, values):
     return expression
 
 
-def sel_sources():
-    lines = ["* trim word as the control decodes it"]
-    for bit in range(model.TRIM_BINARY):
-        lines.append(f"vsel{bit} sel_{bit} 0 {{vsup*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
-    for unit in range(model.TRIM_BINARY, model.TRIM_UNITS):
-        lines.append(f"vsel{unit} sel_{unit} 0 {{code >= {16 * (unit - 3)} ? vsup : 0}}")
+def sel_sources(code):
+    lines = [f"* trim code {code} as the control decodes it"]
+    for unit, on in enumerate(model.trim_units_on(code)):
+        lines.append(f"vsel{unit} sel_{unit} 0 {'{vsup}' if on else 0}")
     return lines
 
 
 def deck_head(title, header, cells, vdd, code=CODE):
     return [title, f".include {header}", f".include {cells}", "",
-            f".param vsup={vdd}", f".param code={code}", f".param width={PULSE_WIDTH:g}",
-            "vvdd vdd 0 {vsup}", "vvss vss 0 0", *sel_sources(), ""]
+            f".param vsup={vdd}", f".param width={PULSE_WIDTH:g}",
+            "vvdd vdd 0 {vsup}", "vvss vss 0 0", *sel_sources(code), ""]
 
 
 # ---------------------------------------------------------------- decks
@@ -357,22 +360,23 @@ def stage_deck(ring, caps, header, cells, vdd, code, stop):
         lines += ["* input charge of one ring inverter over a full swing",
                   "vcin cin 0 pwl(0 0 0.2n 0 0.25n {vsup})", "xcin cin cout vdd vss ring_inv",
                   "xcload cout cload vdd vss ring_inv", ""]
-    saves, measures = [], []
+    saves, measures = [], {}
     for stage, window in windows.items():
         for node, name in ((stage - 1, "in"), (stage, "out")):
             net = window.net(node)
             saves.append(f"v({net})")
             lead, trail = ("rise", "fall") if node % 2 == 0 else ("fall", "rise")
-            measures += [f"meas tran {name}{stage}_lead when v({net})={vdd / 2:g} {lead}=1",
-                         f"meas tran {name}{stage}_trail when v({net})={vdd / 2:g} {trail}=1"]
+            measures[f"{name}{stage}_lead"] = f"when v({net})={vdd / 2:g} {lead}=1"
+            measures[f"{name}{stage}_trail"] = f"when v({net})={vdd / 2:g} {trail}=1"
         for edge in ("rise", "fall"):
             for level, name in ((0.4, "lo"), (0.6, "hi")):
-                measures.append(f"meas tran {edge}_{name}{stage} when v({window.net(stage)})={level * vdd:g} {edge}=1")
-    control = [".control", "set num_threads=1", "save " + " ".join(saves) + (" i(vcin)" if code == CODE else ""),
-               f"tran 1p {stop:g} 0 {STEP:g}", *measures]
+                measures[f"{edge}_{name}{stage}"] = f"when v({window.net(stage)})={level * vdd:g} {edge}=1"
     if code == CODE:
-        control.append("meas tran cin_charge integ i(vcin) from=0.15n to=1.5n")
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n", stages
+        saves.append("i(vcin)")
+        measures["cin_charge"] = "integ i(vcin) from=0.15n to=1.5n"
+    control = [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 1p {stop:g} 0 {STEP:g}",
+               *(f"meas tran {name} {text}" for name, text in measures.items())]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", stages, list(measures)
 
 
 def noise_deck(ring, caps, header, cells, vdd, check=False):
@@ -386,7 +390,7 @@ def noise_deck(ring, caps, header, cells, vdd, check=False):
     kinds = {}
     for stage in range(ring.count):
         name, cell, pins, params = ring.stages[stage]
-        key = (cell, tuple(sorted(params.items())))
+        key = ring.kind(stage)
         if key not in kinds:
             kinds[key] = len(kinds)
             words = " ".join(f"{k}={v}" for k, v in params.items())
@@ -405,11 +409,10 @@ def noise_deck(ring, caps, header, cells, vdd, check=False):
     outputs = []
     first = {}
     for stage in range(ring.count):
-        first.setdefault((ring.stages[stage][1], tuple(sorted(ring.stages[stage][3].items()))), stage)
+        first.setdefault(ring.kind(stage), stage)
     chosen = sorted(first.values()) if check else range(ring.count)
     for stage in chosen:
-        name, cell, pins, params = ring.stages[stage]
-        kind = kinds[(cell, tuple(sorted(params.items())))]
+        kind = kinds[ring.kind(stage)]
         window = Window(ring, caps, f"z{stage}", stage, stage, alone=True)
         lines.append(window.stage(stage, f"bias{kind}", window.net(stage)))
         lines.append(window.stage(stage + 1, window.net(stage), f"z{stage}_next"))
@@ -516,8 +519,8 @@ def mismatch_items(delays, devices, kinds, ring, coefficients):
     """
     items = []
     for stage in range(ring.count):
-        name, cell, pins, params = ring.stages[stage]
-        kind = kinds[(cell, tuple(sorted(params.items())))]
+        cell = ring.stages[stage][1]
+        kind = kinds[ring.kind(stage)]
         stage_delay = delays[stage]
         for label, names in SWITCHING[cell].items():
             delay = stage_delay.tphl if label == "n" else stage_delay.tplh
@@ -610,17 +613,13 @@ def main():
 
     # stage delays at the model's code and at both ends
     stop = PULSE_START + PULSE_WIDTH + 8 * {"ss": 110e-12, "tt": 80e-12, "ff": 60e-12}[process]
-    decks, windows = {}, {}
+    decks, windows, names = {}, {}, {}
     for code in (CODE, 0, model.TRIM_MAX):
-        decks[f"stages_{code}"], windows[code] = stage_deck(ring, caps, header, cells, vdd, code, stop)
+        decks[f"stages_{code}"], windows[code], names[code] = stage_deck(ring, caps, header, cells, vdd, code, stop)
     logs = run_decks(decks, folder)
     delays = {}
     for code in (CODE, 0, model.TRIM_MAX):
-        names = [f"{name}{stage}_{edge}" for stage in windows[code] for name in ("in", "out")
-                 for edge in ("lead", "trail")]
-        names += [f"{edge}_{level}{stage}" for stage in windows[code] for edge in ("rise", "fall")
-                  for level in ("lo", "hi")]
-        found = parse_figures(logs[f"stages_{code}"], names + (["cin_charge"] if code == CODE else []))
+        found = parse_figures(logs[f"stages_{code}"], names[code])
         delays[code] = stage_delays(found, ring, windows[code], delays.get(CODE))
         if code == CODE:
             slews = {stage: (slew(found, stage, "rise", vdd), slew(found, stage, "fall", vdd))
