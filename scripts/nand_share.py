@@ -8,6 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from macro import spice  # noqa: E402
+from malrit.measure import parse_figures  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CODE = 128
 PASSES = 20
@@ -102,21 +107,17 @@ def run(name, netlist, folder):
     (run_dir / "core.spice").write_text(netlist)
     (run_dir / "share.sp").write_text(deck("core.spice"))
     print(f"nand_share: running {name}", flush=True)
-    log = run_dir / "share.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", "share.sp"], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
-                                 env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT))
-        _, status, usage = os.wait4(child.pid, 0)
-    match = re.search(r"^resolution_ps\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
-    if status or not match:
-        sys.exit(f"nand_share: {name} failed, see {log}")
-    return float(match.group(1)), usage.ru_utime + usage.ru_stime
+    text, cpu = spice("share", run_dir / "share.sp", run_dir)
+    return parse_figures(text, ["resolution_ps"])["resolution_ps"], cpu
 
 
 def main():
     merged, report = Path(sys.argv[1]), Path(sys.argv[2])
     betas = designed_betas()
     designed = merged.read_text()
+
+    # let the kit's .spiceinit find its OSDI models
+    os.environ.update(PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     folder = ROOT / "build/share"
     with ThreadPoolExecutor(2) as pool:
         (r_designed, cpu_designed), (r_flat, cpu_flat) = pool.map(
