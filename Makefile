@@ -47,7 +47,7 @@ setup:
 
 # Control and counter on the kit's standard cells
 logic: build/logic/malrit_logic.spice build/logic/malrit_logic_cosim.vvp \
-       build/logic/malrit_logic_cosim_rtl.vvp build/logic/logic_cosim.inc
+       build/logic/malrit_logic_cosim_rtl.vvp build/logic/logic_cosim.inc build/logic/logic_pins.inc
 
 build/logic/malrit_logic.v build/logic/malrit_logic.json &: $(LOGIC_RTL) scripts/synth_logic.ys
 	mkdir -p build/logic
@@ -64,10 +64,14 @@ build/logic/malrit_logic_cosim.vvp: build/logic/malrit_logic.v benches/logic_cos
 build/logic/malrit_logic_cosim_rtl.vvp: $(LOGIC_RTL) benches/logic_cosim.sv
 	iverilog -g2012 -s malrit_logic_cosim -o $@ $^
 
-build/logic/logic_cosim.inc: benches/logic_cosim.inc build/logic/malrit_logic_cosim.vvp
+# The input pins that the synthesised netlist hangs on each input net, at Liberty capacitance
+build/logic/logic_pins.inc: build/logic/malrit_logic.json scripts/logic_pins.py scripts/logic_spice.py
+	$(PYTHON) scripts/logic_pins.py $< build/logic/stdcell.lib $@
+
+build/logic/logic_cosim.inc: benches/logic_cosim.inc build/logic/malrit_logic_cosim.vvp build/logic/logic_pins.inc
 	mkdir -p $(COSIM_DIR)
 	[ '$(COSIM_DIR)' = '$(CURDIR)/build/logic' ] || cp build/logic/malrit_logic_cosim.vvp $(COSIM_DIR)/
-	sed 's#$$ROOT/build/logic#$(COSIM_DIR)#g' $< > $@
+	{ sed 's#$$ROOT/build/logic#$(COSIM_DIR)#g' $<; echo; cat build/logic/logic_pins.inc; } > $@
 
 # Sizing tables swept in ngspice
 tables: build/tables/delay_tt_27.csv

@@ -5,7 +5,7 @@
 + sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18
 + VDDV VSS
 
-* Input buffers on the nets that move during a conversion
+* Input buffers into the bridge on the nets that move during a conversion
 xin_clk clk_b clk VDDV VSS sg13g2_buf_1
 xin_rail_good rail_good_b rail_good VDDV VSS sg13g2_buf_1
 xin_fired fired_b fired VDDV VSS sg13g2_buf_1
@@ -13,18 +13,13 @@ xin_stopped stopped_b stopped VDDV VSS sg13g2_buf_1
 xin_bit0_n bit0_n_b bit0_n VDDV VSS sg13g2_buf_1
 xin_ring_level ring_level_b ring_level VDDV VSS sg13g2_buf_1
 
-* The trim pins are static while the ring runs, so the bridge reads them directly and a
-* capacitor stands for the input of the trim latch
-ctrim_0 trim_0 VSS 2f
-ctrim_1 trim_1 VSS 2f
-ctrim_2 trim_2 VSS 2f
-ctrim_3 trim_3 VSS 2f
-ctrim_4 trim_4 VSS 2f
-ctrim_5 trim_5 VSS 2f
-ctrim_6 trim_6 VSS 2f
-ctrim_7 trim_7 VSS 2f
+* Input pins of the synthesised logic on every input net, written by make logic
+* The buffers above only feed the bridge, so their own inputs come on top of these pins.
+xpins clk rail_good fired stopped bit0_n ring_level trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6
++ trim_7 VSS malrit_logic_pins
 
 * Bridges and the Icarus model
+* The trim pins are static while the ring runs, so the bridge reads them directly.
 * Set every bridge delay and the model's output delay to 20 ps, because
 * XSPICE defaults to 1 ns. The levels follow the deck's global parameter vdd, but the upper
 * code bits and the selects leave at unit level and work the switches at the end.

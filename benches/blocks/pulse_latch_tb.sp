@@ -55,23 +55,34 @@ xnand_a vddv pulse_n ring_0 vddv 0 ring_nand beta=3.3
 xring_1 ring_0 ring_1 vddv 0 ring_inv
 xring_2 ring_1 ring_2 vddv 0 ring_inv
 
-* Load fired with the TSPC reset and the control's input buffer
-* The ring tap is low while the ring is cleared, so the TSPC clock is held low.
+* Load fired with the TSPC reset and the control's pins
+* The ring tap is low while the ring is cleared, so the TSPC clock is held low. The control
+* hangs ten counter resets and the synchroniser's input on fired, with their clocks held.
 xtspc 0 fired tspc_q tspc_qb vddv 0 tspc_tff
-xfired_buffer fired_sync fired vddv 0 sg13g2_buf_1
+xcount_0 count_0 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_1 count_1 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_2 count_2 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_3 count_3 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_4 count_4 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_5 count_5 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_6 count_6 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_7 count_7 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_8 count_8 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xcount_9 count_9 0 0 fired vddv 0 sg13g2_dfrbpq_1
+xfired_sync fired_sync 0 fired vddv vddv 0 sg13g2_dfrbpq_1
 
-* Load stopped with the control's input buffer
-xstopped_buffer stopped_sync stopped vddv 0 sg13g2_buf_1
+* Load stopped with the control's pin
+xstopped_gate stopped_gate stopped vddv vddv 0 sg13g2_nand2_1
 
 * Load arm with the clear input of NAND B
 * The ring input of NAND B is low while the ring is cleared.
 xnand_b 0 arm ring_31 vddv 0 ring_nand beta=2.0
 
-* Add the macro's wire estimates
+* Add the macro's wire estimates and the control's own
 cwire_pulse_n pulse_n 0 3f
 cwire_arm arm 0 5f
-cwire_fired fired 0 4f
-cwire_stopped stopped 0 3f
+cwire_fired fired 0 5f
+cwire_stopped stopped 0 4f
 
 .control
 set num_threads=1
