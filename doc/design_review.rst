@@ -389,3 +389,9 @@ Review of the redrawn core
        on 8 cores and 235 CPU-minutes, and that of commit 79fc79a, with the model bench and
        its fault, 36 minutes and 197 CPU-minutes. The plan's 150 CPU-minutes stays pending as
        ``cpu_budget``.
+   * - G3
+     - One buffer stood for 53 fF of counter resets on ``fired``, so pulses started late and
+       ``single_shot`` failed.
+     - high
+     - The latch nodes drive only the pulse, and buffers drive ``fired`` and ``stopped``.
+     - ``convert`` with the control's input pins on every net.

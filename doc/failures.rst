@@ -536,3 +536,22 @@ model's noise deck needs gmin stepping for its operating points, and 130 notes s
 ``sigma_v_17 = 0.00106289`` after its first digit, so the bench stopped on an unreadable figure.
 The benches now keep stderr in a file of its own beside the log and look for an aborted run in
 both. tests/test_spice_log.py runs a stand-in for ngspice that splits a figure that way.
+
+Pulse started late behind the control's resets on fired
+-------------------------------------------------------
+
+The start latch's node ``fired`` was pulled up by one 0.8 um PMOS, and it drove the pulse
+driver into NAND A, the TSPC's reset and the control. The synthesised control hangs ten counter
+resets and its synchroniser's input on that net, 53.3 fF at the kit's Liberty capacitance with
+its wire, where the co-simulation and the pulse latch's block testbench had put one
+``sg13g2_buf_1``. The start of every pulse therefore waited for 53 fF to charge, and its end did
+not. With the control's own input pins on every input net of the co-simulation, the convert bench
+read 1, 6, 20, 35 and 42 for 0.6, 0.7, 0.9, 1.1 and 1.2 ns at tt, 1.83 LSB off the calibrated
+line at 0.7 ns. At ss_cold ``fired`` reached mid-rail 0.57 ns after the start and fell back
+when the 0.5 ns start pulse ended, so the start was lost and neither chain converted. The block
+testbench with ten ``sg13g2_dfrbpq_1`` resets and a synchroniser flip-flop on ``fired`` gave a
+pulse of 433 ps for the 0.6 ns interval at tt and 193 ps at ss_cold, where the 0.05 and 0.15 ns
+intervals also lost their stop. The latch nodes now stay inside the cell, and two inverters
+drive ``fired`` (a 2.4 um PMOS) and ``stopped`` to the control and the TSPC. The block
+testbench then gives 668 ps at tt and 695 ps at ss_cold, and convert reads 26, 33, 47, 62 and
+69 at tt and 18, 24, 37, 49 and 55 at ss_cold, each within 0.5 LSB of its line.

@@ -210,8 +210,11 @@ The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`,
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
 co-simulated, with a kit `sg13g2_buf_1` at each of the eleven boundary nets that time the
 analog blocks (clk, rail_good, fired, stopped, bit0_n, ring_level in, arm, ready, valid, latch_en,
-over_d out) and every bridge delay set to 20 ps. The trim pins, static while the ring runs,
-reach the bridge directly with 2 fF for the trim latch's inputs. The upper code bits, which
+over_d out) and every bridge delay set to 20 ps. Every input net of the logic also carries the
+cell pins that the synthesised netlist hangs on it, at the kit's typical Liberty capacitance
+with 1 fF of wire (53.3 fF on `fired`, 28.7 fF on `bit0_n`, 51.9 fF on `clk`), which `make
+logic` writes from the netlist, so the input buffers load each net on top of its real pins. The
+trim pins, static while the ring runs, reach the bridge directly. The upper code bits, which
 feed only the output latch's transmission gates, and the 19 selects, which drive only the
 gates of the trim units' local drivers, each come from a source that follows the gated rail
 behind 1.5 kohm (a buf_1 gives 1.0 kohm pulling low and 1.8 kohm pulling high at tt). The
