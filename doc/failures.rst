@@ -554,4 +554,6 @@ pulse of 433 ps for the 0.6 ns interval at tt and 193 ps at ss_cold, where the 0
 intervals also lost their stop. The latch nodes now stay inside the cell, and two inverters
 drive ``fired`` (a 2.4 um PMOS) and ``stopped`` to the control and the TSPC. The block
 testbench then gives 668 ps at tt and 695 ps at ss_cold, and convert reads 26, 33, 47, 62 and
-69 at tt and 18, 24, 37, 49 and 55 at ss_cold, each within 0.5 LSB of its line.
+69 at tt and 18, 24, 37, 49 and 55 at ss_cold, each within 0.5 LSB of its line (``signoff sim``
+on commit d8f7544). At the crossings of ss at 1.08 V and 85 C and of tt at
+1.08 V, it reads 16, 23, 37, 52 and 59 and 21, 29, 43, 58 and 65, within 0.5 and 0.67 LSB.
