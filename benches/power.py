@@ -109,8 +109,8 @@ carm arm 0 15f
 .control
 set num_threads=1
 save i(vvdd) v(ready)
-* 200 ps bound: charge within 0.5% of the 100 ps bound's
-tran 200p {stop_at:.6g} 0 200p
+* 100 ps bound, because Gear at 200 ps also stopped at clk on a 125-pass conversion
+tran 100p {stop_at:.6g} 0 100p
 {measures}
 rusage time
 .endc

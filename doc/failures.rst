@@ -557,3 +557,30 @@ testbench then gives 668 ps at tt and 695 ps at ss_cold, and convert reads 26, 3
 69 at tt and 18, 24, 37, 49 and 55 at ss_cold, each within 0.5 LSB of its line (``signoff sim``
 on commit d8f7544). At the crossings of ss at 1.08 V and 85 C and of tt at
 1.08 V, it reads 16, 23, 37, 52 and 59 and 21, 29, 43, 58 and 65, within 0.5 and 0.67 LSB.
+
+Rate rows at the guard band's edge after the pulse latch's buffers
+------------------------------------------------------------------
+
+With ``fired`` buffered, a pulse no longer loses width at its start, so every code at ss_cold is
+about 15 higher and a full-scale conversion takes about 14 more passes. The rate bench at ss_cold
+converted at code 115, where its chain's references read 25 and 79 and solve 11.11 ps, and 2 ns
+read 153 at 1.058 MS/s, 2.0 LSB above the line of those references (``signoff sim`` on commit
+ab1c8c2). The first of these is 0.11 ps above the guard band's low edge of 11 ps, which the row
+``rate_band_edge`` holds the deck to, and the second misses the 1.5 LSB of ``rate_code``. The
+ring search at ss_cold gives 10.46 ps at code 116 in this run and gave 7.80 ps at code 114 on the
+same core (the case of tests/test_rate_edge.py), so code 114 lies about 1.3 ps below 115, near
+9.8 ps calibrated. There a 2 ns conversion would take about 19 more passes, about 0.95 MS/s by the
+same loop and states (an estimate, not simulated), and a part that reads below the band is
+searched again, so no code places this die at the band's edge. One code of the 2Tref reference
+moves the line at 2 ns by 2.3 LSB, so the 2.0 LSB can come from the rounding of the references
+alone. The row read 0.67 LSB in the CI run of commit 79fc79a. Both rows are listed as missed in
+``signoff/pending``, and the band and the bench's choice of code are unchanged.
+
+Logic run of the power bench stopped at the clock
+-------------------------------------------------
+
+With the pulse latch's buffers the power bench's conversion at tt reads 125 passes, and the logic
+run on transistors, with Gear integration and a 200 ps bound, stopped at 315 ns with a time step
+too small at ``clk``, so the run never re-armed and the bench failed. The same deck with a 100 ps
+bound ran through and re-armed at 626.2 ns, as the co-simulated macro did at 626.3 ns, in 926
+CPU-s against about 450. The logic run now takes the 100 ps bound.
