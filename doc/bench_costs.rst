@@ -392,3 +392,11 @@ CPU-minutes at tt, ss_cold and ff_hot, and the faults check 107 s. The other ben
 5.2, 4.7 and 5.0, and held 1.63. Their decks are the same as in the run of commit 3d1cb9d and
 gave the same figures, yet took 20 to 25% less CPU, so a bench's CPU time on this machine moves
 with the machine's load by that much, and the lower total is not a saving.
+
+The ``.ci/run`` of commit 97ccd12 on a fresh clone took 236 CPU-minutes for both sign-off runs,
+by the shell's ``times``, and 43 minutes on 8 cores. With ``fired`` and ``stopped`` buffered in
+the pulse latch every code grew (2 ns reads 125 at tt against 117, and 153 at ss_cold against
+139), so each conversion simulates more passes. The benches' own ``cpu_minutes`` were convert
+24.2, 21.3 and 37.1, power 35.7, rate 29.1, sequence 15.3, late 5.9, 5.7 and 6.1, held 1.59, and
+the model bench 2.55, 2.90 and 2.46. The power bench's logic run took 946 CPU-s at its 100 ps
+bound, where at 200 ps it had stopped after about 450.

@@ -387,7 +387,8 @@ Review of the redrawn core
        that bench alone.
      - The CI time of each landing: the clean-clone run of commit 3d1cb9d took 45 minutes
        on 8 cores and 235 CPU-minutes, and that of commit 79fc79a, with the model bench and
-       its fault, 36 minutes and 197 CPU-minutes. The plan's 150 CPU-minutes stays pending as
+       its fault, 36 minutes and 197 CPU-minutes, and that of commit 97ccd12, with the buffered
+       pulse latch, 43 minutes and 236 CPU-minutes. The plan's 150 CPU-minutes stays pending as
        ``cpu_budget``.
    * - G3
      - One buffer stood for 53 fF of counter resets on ``fired``, so pulses started late and

@@ -7,7 +7,9 @@ devices, running from one 1.2 V supply (1.08 to 1.32 V) over -40 to 85 C, with a
 enable and a defined wake-up.
 
 A set-reset latch turns the two edges into one pulse, which NAND A couples into a ring of 62
-inverters and two NANDs. The width ratio of the two NANDs to their neighbours sets the shrink
+inverters and two NANDs. The latch's own nodes drive only the pulse, and `fired` and `stopped`
+reach the control and the TSPC through buffers, so the logic's load never delays an edge of the
+pulse. The width ratio of the two NANDs to their neighbours sets the shrink
 without any bias voltage. NAND A is 3.3 times as wide as its neighbours and shrinks the pulse
 on every pass. NAND B, which sees the pulse with the other polarity, is 2.0 times as wide and
 stretches it by less, and its stretch falls with the supply faster than A's shrink, so the sum
@@ -15,9 +17,11 @@ tracks the supply less than either. Together they give about 14 ps at the middle
 the nominal die. Nineteen switched units, set by the host's `trim[7:0]`, move that shrink up or
 down on each die to cancel process and mismatch. A TSPC toggle flip-flop on a ring tap, behind
 a clock buffer of two inverters, counts the passes until the pulse vanishes, and a 9-bit
-counter on the kit's standard cells holds the upper bits. The interval is Tin = r·code + To, where you solve the resolution r and the
-offset To from the codes of two references, Tref = 0.6 ns and 2Tref = 1.2 ns, with
-`malrit/calibration.py`.
+counter on the kit's standard cells holds the upper bits. The interval is Tin = r·code + To,
+where you solve the resolution r and the offset To from the codes of two references, Tref =
+0.6 ns and 2Tref = 1.2 ns, with `malrit/calibration.py`. Intervals shorter than To are not
+resolved and read a code near 0. At the searched trim code To is 0.24 ns at tt, 0.31 ns at
+ss_cold and 0.22 ns at ff_hot (convert bench, CI run of commit 97ccd12).
 
 ```
             en ──────────────┬──────────────────────────────────────────────┐
@@ -131,22 +135,23 @@ and the rate bench converts where the r solved from its own references is at mos
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 79fc79a (8 cores,
-36 minutes), read from `build/signoff/malrit/report.json` and `spec/values.csv` (bench, corner).
+The figures below come from one run of `.ci/run` on a fresh clone of commit 97ccd12 (8 cores,
+43 minutes), read from `build/signoff/malrit/report.json` and `spec/values.csv` (bench, corner).
 Every transistor figure simulates the drawn core's extracted netlist (capacitance only, fingers
 merged) with the other blocks on their schematics. The model simulates the ring's cells from
 their schematics with the extracted core's wiring. The macro's run ended `SIGNOFF OPEN`, with
-only the flow rows open, and the core's own run ended `SIGNOFF PASS`.
+the flow rows and two rows of the rate deck open, and the core's own run ended `SIGNOFF PASS`.
 
 | Row | Limit | Result (bench, corner) | Status |
 |---|---|---|---|
 | Resolution after the trim search, every corner at -40 and 85 C | 7 to 21 ps | 13.55 to 14.45 ps (ring) | met |
 | Change in resolution from 1.08 to 1.32 V, code found at 1.2 V held | at most 30% | 18.0%, 15.80 and 13.27 ps (supply, tt) | met |
-| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0 to 0.83 LSB over the three corners (convert) | met |
-| Conversion rate at 2 ns, ss at -40 C, at the guard band's low edge | at least 1 MS/s | 1.156 MS/s at 10.91 ps, code 115 (rate, ss_cold) | met |
+| Single-shot error at 0.7, 0.9 and 1.1 ns | within 1.5 LSB | 0.5, 0.5 and 0.67 LSB at tt, ss_cold and ff_hot (convert) | met |
+| Conversion rate at 2 ns, ss at -40 C, at the guard band's low edge | at least 1 MS/s | 1.058 MS/s at 11.11 ps, code 115 (rate, ss_cold) | met |
+| Rate deck's calibrated r at the guard band's low edge | at most 11 ps | 11.11 ps at code 115, the next code lies below the band (rate, ss_cold) | missed (pending) |
 | Wake-up from enable to ready | at most 50 ns | 34.3 to 39.6 ns (wake) | met |
 | Power-down current, ff at 85 C | at most 500 nA | 214 nA (leak, ff_hot) | met |
-| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.435 mW, of which 0.120 mW logic (power, tt) | met |
+| Average power at 1 MS/s, 2 ns input | at most 0.5 mW | 0.464 mW, of which 0.124 mW logic (power, tt) | met |
 | Codes rise monotonically, typical and every corner | step at least 1 | 6 to 7 (convert) | met |
 | Loop delay at codes 0 and 255, every corner at -40 and 85 C | 2.6 to 6.5 ns | 2.78 to 6.44 ns (ring) | met |
 | Trim range, r at code 0 and 255 | tt -56.0 and 84.0 ps, ss_cold -87.3 and 115.3 ps, ff_hot -34.7 and 62.7 ps (3.5 sigma of 12 seeds) | tt -74.7 and 98.6 ps, ss_cold -92.7 and 135.0 ps, ff_hot -63.0 and 83.2 ps, worst of both temperatures (ring) | met |
@@ -156,9 +161,9 @@ only the flow rows open, and the core's own run ended `SIGNOFF PASS`.
 | 12 mismatch seeds after their own search | 7 to 21 ps each | 13.35 to 14.73 ps (ring, tt) | met |
 | Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 codes (convert) | met |
 | Late stops flagged | 0 errors | 0 at every corner (late) | met |
-| Intervals of 0.05, 0.15 and 0.3 ns | at most 1.5 LSB above the line, over low | 0 to 0.5 LSB, no over flag, at every corner (late) | met |
-| Full-scale code on the calibrated line | within 1.5 LSB | 0.33 LSB (convert, ff_hot); 0.67 LSB (rate, ss_cold); 1.33 LSB (power, tt) | met |
-| Sequence cases, a trim write during a conversion and one while armed | 0 errors, within 1 code | 0 (sequence, tt) | met |
+| Intervals of 0.05, 0.15 and 0.3 ns at trim code 200, around and below its offset of 0.08 to 0.17 ns | code at most 1.5 LSB above the line of the 0.6 and 1.2 ns references, which is taken as 0 below the offset, over low | codes 0 to 2, none above the line, no over flag, at every corner (late) | met |
+| Full-scale code on the calibrated line | within 1.5 LSB | 1.33 LSB (convert, ff_hot); 1.0 LSB (power, tt); 2.0 LSB (rate, ss_cold) | missed at ss_cold (pending) |
+| Sequence cases, a trim write during a conversion and one while armed | 0 errors, within 1 code | 0 errors, 1 code (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
 | Model's r against the extracted ring's at code 128, every corner | within 10% | 2.48%, 1.97% and 2.11% at tt, ss_cold and ff_hot (model) | met |
 | Setup, hold and routing of the logic | no negative slack, no violation | the flow is not built | pending |
@@ -166,10 +171,12 @@ only the flow rows open, and the core's own run ended `SIGNOFF PASS`.
 | rms code noise at full scale, estimate from `.noise` (stretch) | at most 0.5 LSB | 0.712, 0.345 and 0.501 LSB at tt, ss_cold and ff_hot (model) | missed (stretch) |
 | Core area (stretch) | none | 11891 um2 (bounding box of core) | measured |
 
-The power run converted 2 ns into 117, 1.33 LSB below the line of its references (18 and 61 for
-0.6 and 1.2 ns). The rate run converted 2 ns into 139, with references of 10 and 65. Both
-sign-off runs took 197 CPU-minutes by the shell's `times`, against the budget of 150, which
-stays pending. The whole-macro benches took 144 of them. In the run of commit 417c522 the
+The power run converted 2 ns into 125, 1.0 LSB above the line of its references (26 and 68 for
+0.6 and 1.2 ns). The rate run converted 2 ns into 153, with references of 25 and 79, and its
+code 115 is the lowest whose references solve inside the guard band of 11 to 19 ps, so its r
+of 11.11 ps stays above the band's low edge (doc/failures.rst). Both sign-off runs took 236
+CPU-minutes by the shell's `times`, against the budget of 150, which stays pending. The
+whole-macro command benches printed 180 CPU-minutes between them. In the run of commit 417c522 the
 conversions that the binding rows need cost about 155 CPU-minutes on their own, and the same
 decks' CPU time moves by 20 to 25% with the machine's load (doc/bench_costs.rst).
 
@@ -187,24 +194,24 @@ noise analysis. doc/model_record.rst gives the model across temperature and its 
 
 Each bench prints its figures as `name = value` and its CPU time. Decks feed every input
 and the clock through 50 ohm with 50 ps edges and load each block with its next stage. The last
-column gives each bench's share of the CI run of commit 79fc79a: the `cpu_minutes` that a command
+column gives each bench's share of the CI run of commit 97ccd12: the `cpu_minutes` that a command
 bench prints over its ngspice runs, or for a deck bench the sum of ngspice's analysis time, which
 is wall time on the loaded machine.
 
 | Bench | Circuit | Figures | Corners | CPU-minutes in CI |
 |---|---|---|---|---|
-| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code, a second code on the line through it and the end code across 14 ps, and the nearer of the two kept | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_residual_steps (distance from 14 ps in mean trim steps), trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 6.0 (analysis time, 18 runs) |
-| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 1.0 (analysis time) |
-| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 1.63 |
-| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain, 1.1, 1.2 and 0.6 ns in another and 2 ns alone at ff, each 0.1 ns after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 21.4, 13.9 and 31.4 |
-| late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 5.2, 4.7 and 5.0 |
-| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion, then a write of 128 while armed and idle and two 0.6 ns conversions | code errors against plain 0.5 ns conversions and of the armed write against the next conversion, false starts | tt | 12.7 |
-| rate | whole macro at the guard band's low edge: the ring search for 11 ps, Tref and 2Tref converted at its code, and the code moved by their r's difference from the ring's along the search's points; then a 2 ns conversion, Tref and 2Tref, each 0.1 ns after `ready` | rate_msps, code_error_lsb, calibrated_resolution_ps (at most 11 ps) | ss_cold | 21.1 |
-| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 28.9 |
-| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 9.7 (analysis time) |
+| ring | core, 1.6 ns pulse, trim search by r at codes 0 and 255, the interpolated code, a second code on the line through it and the end code across 14 ps, and the nearer of the two kept | resolution_ps (mean shrink over passes 2 to 8 at the found code), trim_code, trim_residual_steps (distance from 14 ps in mean trim steps), trim_low_ps, trim_high_ps, trim_step_ps, untrimmed_interpolated_ps (r at the default code 128, interpolated between codes 0 and 255, not simulated), loop_ns at codes 0 and 255 | every corner at -40 and 85 C, 12 seeds at tt | 6.9 (analysis time, 18 runs) |
+| supply | core at 1.08, 1.2 and 1.32 V, the code found at 1.2 V held, r over passes 2 to 22 | resolution_change_pct, resolution_low_ps, resolution_high_ps | tt | 1.1 (analysis time) |
+| held | core, the code found at 27 C held at -40 and 85 C | resolution_cold_ps, resolution_hot_ps | tt | 1.59 |
+| convert | whole macro at its searched code, 0.6, 0.7 and 0.9 ns in one chain, 1.1, 1.2 and 0.6 ns in another and 2 ns alone at ff, each 0.1 ns after `ready`, an odd-count input only if no conversion ends odd, and the rises of the TSPC's buffered clock counted in every conversion | min_code_step, error_lsb, full_scale_error_lsb, odd_count_error_lsb, pass_count_error, repeat_code_error | every corner | 24.2, 21.3 and 37.1 |
+| late | whole macro at code 200, stops 8 and 20 ns after the start, a plain 0.6 ns conversion, a 1.2 ns reference and intervals of 0.05, 0.15 and 0.3 ns, chained | over_errors, short_interval_excess_lsb (the largest short-interval code above the line of the 0.6 and 1.2 ns references, a point below 0 on the line taken as 0), short_interval_over_flags | every corner | 5.9, 5.7 and 6.1 |
+| sequence | whole macro at code 200, start or stop held long, a late stop, inputs held high for 250 ns, a trim write during a conversion, then a write of 128 while armed and idle and two 0.6 ns conversions | code errors against plain 0.5 ns conversions and of the armed write against the next conversion, false starts | tt | 15.3 |
+| rate | whole macro at the guard band's low edge: the ring search for 11 ps, Tref and 2Tref converted at its code, and the code moved by their r's difference from the ring's along the search's points; then a 2 ns conversion, Tref and 2Tref, each 0.1 ns after `ready` | rate_msps, code_error_lsb, calibrated_resolution_ps (at most 11 ps) | ss_cold | 29.1 |
+| power | whole macro at its searched code, a 2 ns conversion to its re-arm and four armed clocks, the references, and the logic alone on transistors | power_mw, analog_mw, logic_mw, code_error_lsb | tt | 35.7 |
+| wake | whole macro, en rising | wake_ns, rail_error_pct, ring_swing_v | every corner | 12.4 (analysis time) |
 | leak | whole macro, en low | idd_na, settling_pct | ff_hot | 0.4 (analysis time) |
 | logic | RTL bench and Icarus reset test, RTL and gate netlist | failures, reset_unknowns | none | no ngspice run (Icarus) |
-| model | every ring stage in a window of its own (two stages before it, two after, each node with its cells and extracted wiring) at codes 128, 0 and 255; every stage at its switching point under `.noise`; one pass unrolled for the narrowest surviving pulse; and the extracted ring at code 128 | resolution_ps (the model's r), ring_resolution_ps, resolution_error_pct, first_order_ps (the two NANDs in the first-order form), loop_ns, trim_low_ps, trim_high_ps, trim_step_ps, offset_ps, shortest_counted_ps, pass_jitter_fs, code_noise_lsb (estimate from `.noise`), sigma_r_ps | every corner | 2.34, 2.65 and 2.15 |
+| model | every ring stage in a window of its own (two stages before it, two after, each node with its cells and extracted wiring) at codes 128, 0 and 255; every stage at its switching point under `.noise`; one pass unrolled for the narrowest surviving pulse; and the extracted ring at code 128 | resolution_ps (the model's r), ring_resolution_ps, resolution_error_pct, first_order_ps (the two NANDs in the first-order form), loop_ns, trim_low_ps, trim_high_ps, trim_step_ps, offset_ps, shortest_counted_ps, pass_jitter_fs, code_noise_lsb (estimate from `.noise`), sigma_r_ps | every corner | 2.55, 2.90 and 2.46 |
 
 The logic of the whole-macro benches runs in Icarus through ngspice's `d_cosim`, because a
 conversion with the logic on transistors takes far longer. The synthesised gate netlist is
@@ -264,7 +271,7 @@ bands again. `signoff run signoff/core.toml` judges the drawn core: DRC in the k
 deck, LVS by Magic and netgen, extraction, and the ring bench on the extracted netlist at every
 corner and both temperature ends. The checks simulate Magic's netlist with the fingers of each
 device merged back into one device (`scripts/merge_fingers.py`), which halves the transistor
-count. The core's run in the CI run of commit 79fc79a ended `SIGNOFF PASS`:
+count. The core's run in the CI run of commit 97ccd12 ended `SIGNOFF PASS`:
 
 | Figure | tt -40 / 85 C | ss_cold -40 / 85 C | ff_hot -40 / 85 C |
 |---|---|---|---|
