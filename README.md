@@ -161,7 +161,7 @@ the flow rows and two rows of the rate deck open, and the core's own run ended `
 | 12 mismatch seeds after their own search | 7 to 21 ps each | 13.35 to 14.73 ps (ring, tt) | met |
 | Every pass counted, Tref read alike first and chained | 0 to 1 pass, within 1 code | 0 to 1 pass, 0 codes (convert) | met |
 | Late stops flagged | 0 errors | 0 at every corner (late) | met |
-| Intervals of 0.05, 0.15 and 0.3 ns at trim code 200, around and below its offset of 0.08 to 0.17 ns | code at most 1.5 LSB above the line of the 0.6 and 1.2 ns references, which is taken as 0 below the offset, over low | codes 0 to 2, none above the line, no over flag, at every corner (late) | met |
+| Intervals of 0.05, 0.15 and 0.3 ns at trim code 200, whose offset is 0.08 to 0.17 ns, so 0.05 ns lies below it at every corner and 0.15 ns at tt and ss_cold | code at most 1.5 LSB above the line of the 0.6 and 1.2 ns references, which is taken as 0 below the offset, over low | codes 0 to 2, none above the line, no over flag, at every corner (late) | met |
 | Full-scale code on the calibrated line | within 1.5 LSB | 1.33 LSB (convert, ff_hot); 1.0 LSB (power, tt); 2.0 LSB (rate, ss_cold) | missed at ss_cold (pending) |
 | Sequence cases, a trim write during a conversion and one while armed | 0 errors, within 1 code | 0 errors, 1 code (sequence, tt) | met |
 | RTL bench and reset test | 0 failures, 0 unknowns | 0 and 0 (logic) | met |
