@@ -5,6 +5,7 @@ import argparse
 import json
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -64,6 +65,11 @@ def input_loads(netlist, capacitances, top="malrit_logic"):
     return loads
 
 
+def total_capacitance(pins):
+    """Capacitance of a net's cell pins and the logic's wire on it."""
+    return sum(capacitance for _, _, capacitance in pins) + WIRE_LOAD_F
+
+
 def pins_text(loads, top="malrit_logic"):
     """A subcircuit that loads each input port with its cells' pins and the logic's wire."""
     ports = list(loads)
@@ -71,12 +77,9 @@ def pins_text(loads, top="malrit_logic"):
              "* and the kit's Liberty capacitance, with the logic's own wire load on every net",
              f".subckt {top}_pins {' '.join(ports)} VSS"]
     for port in ports:
-        kinds = {}
-        for kind, pin, _ in loads[port]:
-            kinds[f"{kind} {pin}"] = kinds.get(f"{kind} {pin}", 0) + 1
-        total = sum(capacitance for _, _, capacitance in loads[port]) + WIRE_LOAD_F
+        kinds = Counter(f"{kind} {pin}" for kind, pin, _ in loads[port])
         listed = ", ".join(f"{count} {name}" for name, count in kinds.items()) or "no cell pin"
-        lines += [f"* {port}: {listed}", f"cpin_{port} {port} VSS {total * 1e15:.4g}f"]
+        lines += [f"* {port}: {listed}", f"cpin_{port} {port} VSS {total_capacitance(loads[port]) * 1e15:.4g}f"]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -98,8 +101,7 @@ def main():
         return 1
     args.output.write_text(pins_text(loads, args.top))
     for port, pins in loads.items():
-        total = sum(capacitance for _, _, capacitance in pins) + WIRE_LOAD_F
-        print(f"  {port}: {len(pins)} pins, {total * 1e15:.3g} fF")
+        print(f"  {port}: {len(pins)} pins, {total_capacitance(pins) * 1e15:.3g} fF")
     return 0
 
 
